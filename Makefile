@@ -1,0 +1,42 @@
+# cuyra-tank: dual-band LC VCO on SKY130
+
+PYTHON ?= python3
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: all venv typical test check signoff pending clean
+
+all: seq
+
+include mk/seq.mk
+include mk/gmid.mk
+
+# Python environment for the measurement code, the model and the tests
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# the VCO at typical, both bands
+typical: venv seq
+	signoff sim signoff/vco.toml top --corner tt --samples 0
+
+# unit tests, then the whole sign-off run and the open items
+test: venv seq
+	$(VENV_PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+
+signoff: venv seq
+	signoff run signoff/vco.toml
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

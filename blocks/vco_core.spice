@@ -1,0 +1,18 @@
+* VCO core: pair, tail, capacitor bank and the band-switched C_S
+.include blocks/vco_pair.spice
+.include blocks/vco_tail.spice
+.include blocks/vco_capbank.spice
+.subckt vco_core TANKP TANKN S T VG PU BAND TRIM0 TRIM1 VTUNE VDDA VSS
+XPAIR TANKP TANKN S VSS vco_pair
+XBANK TANKP TANKN BAND TRIM0 TRIM1 VTUNE PU VDDA VSS vco_capbank
+XTAIL T VG PU SBANDB VSS vco_tail
+
+* band drivers for the source node
+XISB1 BAND VSS VSS VDDA VDDA SBANDB sky130_fd_sc_hd__inv_1
+
+* C_S: with ind_tail, resonant at 2 f0 in each band
+XCSF S VSS sky130_fd_pr__cap_mim_m3_1 W=31 L=31 mult=1  $ 1.9 pF: S resonance at 6.25 GHz with the pair and tank loading
+XCSB S SX sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 mult=1  $ +1.7 pF in the low band: 5.0 GHz
+XMSB SX SBANDB VSS VSS sky130_fd_pr__nfet_01v8 W=240 L=0.15 nf=120 ad=34.8 as=34.8 pd=419 ps=419  $ about 2 ohm against 18 ohm of 1.8 pF at 5 GHz
+XRSB SX BAND VSS sky130_fd_pr__res_high_po W=0.35 L=30  $ idle bias
+.ends vco_core

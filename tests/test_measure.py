@@ -1,0 +1,277 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cuyra import top_post
+from cuyra.measure import (MeasurementError, band_margin, envelope, frequency, read_wrdata,
+                           rising_crossings, ripple_pct, settle_time)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def sine(f, stop, step=1e-12, amplitude=0.6, phase=0.3):
+    t = np.arange(0, stop, step)
+    return t, amplitude * np.sin(2 * math.pi * f * t + phase)
+
+
+# frequency
+
+def test_frequency_of_known_sine():
+    t, v = sine(2.5e9, 20e-9)
+    assert frequency(t, v, 12e-9, 20e-9) == pytest.approx(2.5e9, rel=2e-4)
+
+
+def test_frequency_with_coarse_steps():
+    t, v = sine(3.125e9, 20e-9, step=10e-12)
+    assert frequency(t, v, 10e-9, 20e-9) == pytest.approx(3.125e9, rel=5e-4)
+
+
+def test_frequency_honours_window():
+    t = np.arange(0, 20e-9, 1e-12)
+    f = np.where(t < 10e-9, 2.0e9, 3.0e9)
+    v = np.sin(2 * math.pi * np.cumsum(f) * 1e-12)
+    assert frequency(t, v, 1e-9, 9e-9) == pytest.approx(2.0e9, rel=1e-3)
+    assert frequency(t, v, 11e-9, 19e-9) == pytest.approx(3.0e9, rel=1e-3)
+
+
+def test_crossings_are_rising_edges():
+    t, v = sine(1e9, 5e-9, phase=0.3)
+    crossings = rising_crossings(t, v)
+    # the falling crossing comes half a period earlier, at 0.452 ns
+    assert crossings[0] == pytest.approx((1 - 0.3 / (2 * math.pi)) * 1e-9, abs=1e-13)
+    assert np.allclose(np.diff(crossings), 1e-9, atol=1e-13)
+
+
+def test_crossing_instant_is_interpolated():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([-1.0, -0.5, 1.5, 2.0])
+    assert rising_crossings(t, v) == pytest.approx([1.25])
+
+
+def test_frequency_needs_four_crossings():
+    t, v = sine(2.5e9, 20e-9)
+    with pytest.raises(MeasurementError):
+        frequency(t, v, 0, 1.1e-9)
+    with pytest.raises(MeasurementError):
+        frequency(t, np.zeros_like(t), 0, 20e-9)
+
+
+# envelope and settling
+
+def growing(tau=5e-9, final=0.6, f=2.5e9, stop=40e-9):
+    t = np.arange(0, stop, 1e-12)
+    amplitude = final * (1 - np.exp(-t / tau))
+    return t, amplitude * np.sin(2 * math.pi * f * t)
+
+
+def test_envelope_is_peak_to_peak():
+    t, v = sine(2.5e9, 10e-9, amplitude=0.5)
+    centres, swing = envelope(t, v)
+    assert np.allclose(swing, 1.0, rtol=1e-4)
+    assert np.allclose(np.diff(centres), 0.4e-9, rtol=1e-4)
+
+
+def test_settle_time_of_exponential_growth():
+    tau = 5e-9
+    t, v = growing(tau=tau)
+    centres, swing = envelope(t, v)
+    assert swing[-1] == pytest.approx(1.2, rel=1e-3)
+    # 1 - exp(-t/tau) = 0.9 at t = tau ln 10
+    assert settle_time(centres, swing, 1.2) == pytest.approx(tau * math.log(10), abs=0.05e-9)
+    assert settle_time(centres, swing, 1.2, 0.5) == pytest.approx(tau * math.log(2), abs=0.05e-9)
+
+
+def test_settle_time_takes_the_last_dip():
+    t_env = np.arange(8.0)
+    env = np.array([0.1, 0.95, 0.97, 0.8, 0.92, 0.99, 1.0, 1.0])
+    assert settle_time(t_env, env, 1.0) == pytest.approx(3 + 0.1 / 0.12)
+
+
+def test_settle_time_already_settled():
+    assert settle_time([1.0, 2.0], [0.95, 1.0], 1.0) == 1.0
+
+
+def test_settle_time_never_settles():
+    with pytest.raises(MeasurementError):
+        settle_time([0, 1, 2, 3], [0.1, 0.5, 0.95, 0.85], 1.0)
+    with pytest.raises(MeasurementError):
+        settle_time([], [], 1.0)
+    with pytest.raises(MeasurementError):
+        settle_time([0, 1], [0.5, 1.0], 0.0)
+
+
+def test_ripple():
+    assert ripple_pct([0.98, 1.02, 1.0, 1.0]) == pytest.approx(4.0)
+    assert ripple_pct([1.02, 0.98, 1.0, 1.0]) == pytest.approx(4.0)
+    with pytest.raises(MeasurementError):
+        ripple_pct([1.0])
+
+
+# band margin
+
+def test_band_margin_either_end_order():
+    low_first = {0: (2300e6, 2650e6)}
+    high_first = {0: (2650e6, 2300e6)}
+    for freqs in (low_first, high_first):
+        margins, best = band_margin(freqs, 2400e6, 2600e6)
+        assert margins[0] == pytest.approx(50e6)
+        assert best == 0
+
+
+def test_band_margin_takes_the_tighter_edge():
+    margins, _ = band_margin({0: (2390e6, 2700e6), 1: (2200e6, 2610e6)}, 2400e6, 2600e6)
+    assert margins[0] == pytest.approx(10e6)
+    assert margins[1] == pytest.approx(10e6)
+    margins, _ = band_margin({2: (2380e6, 2590e6)}, 2400e6, 2600e6)
+    assert margins[2] == pytest.approx(-10e6)
+
+
+def test_band_margin_best_code_in_any_order():
+    ends = {
+        0: (2450e6, 2800e6),
+        1: (2330e6, 2640e6),
+        2: (2620e6, 2290e6),
+        3: (2180e6, 2520e6),
+    }
+    expected = {0: -50e6, 1: 40e6, 2: 20e6, 3: -80e6}
+    for codes in (sorted(ends), sorted(ends, reverse=True)):
+        margins, best = band_margin({code: ends[code] for code in codes}, 2400e6, 2600e6)
+        assert best == 1
+        for code, margin in expected.items():
+            assert margins[code] == pytest.approx(margin)
+
+
+def test_band_margin_tie_goes_to_lowest_code():
+    for codes in ((1, 2), (2, 1)):
+        freqs = {code: (2300e6, 2700e6) for code in codes}
+        assert band_margin(freqs, 2400e6, 2600e6)[1] == 1
+
+
+def test_band_margin_rejects_bad_input():
+    with pytest.raises(MeasurementError):
+        band_margin({}, 2400e6, 2600e6)
+    with pytest.raises(MeasurementError):
+        band_margin({0: (2300e6, 2700e6)}, 2600e6, 2400e6)
+    with pytest.raises(MeasurementError):
+        band_margin({0: (2300e6, math.nan)}, 2400e6, 2600e6)
+
+
+# wrdata files
+
+def test_read_two_vectors():
+    data = read_wrdata(CASES / "wrdata_two.txt", ["vdiff", "vready"])
+    assert data["time"] == pytest.approx([0, 1e-12, 2e-12, 3e-12, 4e-12])
+    assert data["vdiff"] == pytest.approx([0, 0.25, 0.5, 0.25, -0.1])
+    assert data["vready"] == pytest.approx([1.8, 1.8, 1.79, 1.78, 1.77])
+
+
+@pytest.mark.parametrize("name", [
+    "wrdata_missing.txt",
+    "wrdata_empty.txt",
+    "wrdata_garbled.txt",
+    "wrdata_short_row.txt",
+    "wrdata_nan.txt",
+    "wrdata_time_mismatch.txt",
+])
+def test_bad_wrdata_raises(name):
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / name, ["vdiff", "vready"])
+
+
+def test_wrong_vector_count_raises():
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "wrdata_two.txt", ["vdiff"])
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "wrdata_two.txt", ["a", "b", "c"])
+
+
+# top deck post-script, on the cases written by cases/make_top_cases.py
+
+TOP_CASE = CASES / "top"
+
+
+def copy_case(folder, startup=None, settled=None):
+    folder.mkdir(exist_ok=True)
+    for name, change in (("startup.txt", startup), ("settled.txt", settled)):
+        data = np.loadtxt(TOP_CASE / name)
+        if change is not None:
+            data = change(data)
+        if data is not None:
+            np.savetxt(folder / name, data, fmt=" %.8e")
+    return folder
+
+
+def test_top_figures_known_answers():
+    results = top_post.figures(TOP_CASE, 10.0, 1.8)
+    assert results["t90_ns"] == pytest.approx(8 * math.log(10), abs=0.15)
+    assert results["ready_ns"] == pytest.approx(70.0, abs=0.01)
+    assert results["ready_margin_ns"] == pytest.approx(results["ready_ns"] - results["t90_ns"])
+    assert results["ripple_pct"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_top_times_follow_en():
+    early = top_post.figures(TOP_CASE, 10.0, 1.8)
+    late = top_post.figures(TOP_CASE, 12.5, 1.8)
+    assert late["t90_ns"] == pytest.approx(early["t90_ns"] - 2.5)
+    assert late["ready_ns"] == pytest.approx(early["ready_ns"] - 2.5)
+
+
+def test_top_ready_high_at_en_reads_zero(tmp_path):
+    def ready_always(data):
+        data[:, 3] = 1.8
+        return data
+    folder = copy_case(tmp_path / "run", startup=ready_always)
+    assert top_post.figures(folder, 10.0, 1.8)["ready_ns"] == 0.0
+
+
+def test_top_post_prints_figures(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(TOP_CASE))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    assert top_post.main(["--en-ns", "10"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["t90_ns", "ready_ns", "ready_margin_ns", "ripple_pct"]
+
+
+def never_ready(data):
+    data[:, 3] = 0.0
+    return data
+
+
+def cut_at_25ns(data):
+    return data[data[:, 0] <= 25e-9]
+
+
+def drop(data):
+    return None
+
+
+@pytest.mark.parametrize("startup, settled", [
+    (never_ready, None),
+    (cut_at_25ns, None),
+    (None, drop),
+    (drop, None),
+])
+def test_top_post_fails_on_bad_run(tmp_path, monkeypatch, capsys, startup, settled):
+    monkeypatch.setenv("SIGNOFF_DIR", str(copy_case(tmp_path / "run", startup, settled)))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    assert top_post.main([]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_top_post_fails_on_garbled_file(tmp_path, monkeypatch, capsys):
+    folder = copy_case(tmp_path / "run")
+    lines = (folder / "startup.txt").read_text().splitlines()
+    lines[200] = "Error: no such vector vready"
+    (folder / "startup.txt").write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
+    assert top_post.main([]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_top_post_needs_settings(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(TOP_CASE))
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    assert top_post.main([]) == 1
