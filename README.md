@@ -54,7 +54,27 @@ The IREF pin sits at the gate voltage of the mirror unit (one nfet_01v8 of W = 4
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/vco.toml` (through `.ci/run`) on 2026-12-23, on the schematic with estimated wire loads. No layout exists yet, so nothing here is extracted, and the phase-noise model is not built, so no figure comes from a model.
+
+| Row | Limit | tt, low band | tt, high band | Worst over corners | Status |
+|---|---|---|---|---|---|
+| band cover margin | 0 MHz or more | 90.6 MHz | 182.9 MHz | 61.0 MHz (ss_hot, low band) | met |
+| phase noise at 1 MHz | -104 dBc/Hz or better | | | | model not built |
+| start-up t90 | 100 ns or less | 23.4 ns | 25.2 ns | 31.1 ns (ss_hot, low band) | met |
+| start-up t90, 10 mismatch samples | 100 ns or less | | | 32.9 ns (tt, high band) | met |
+| loop gain k | 2.5 or more at ss_hot | | | 3.04 (ss_hot, high band) | met |
+| buffer swing | 400 mVppd or more | 850 mV | 865 mV | 755 mV (ff_hot, low band) | met |
+| supply current | 9 mA or less at tt | 6.76 mA | 5.31 mA | | met |
+| power-down current | 2 uA or less at ff_hot | | | 1.41 uA | met |
+| frequency at code 1, mid VTUNE | within 4% of centre at tt | +1.51% | +0.48% | | met |
+| READY after 90% swing | 0 ns or more | 52.3 ns | 50.5 ns | 44.9 ns (ss_hot, low band) | met |
+| envelope ripple | 5% or less | 0.03% | 0.12% | 0.14% (ss_cold, high band) | met |
+| model swing agreement | 20% or less | | | | model not built |
+| tail current after fast charge (own row) | 3% or less | 2.9% | 2.2% | 9.5% (ff_hot, low band) | open |
+| tail filter resonance over 2 f0 (own row) | 0.9 to 1.1 | 1.01 | 1.00 | 0.92 (ss_cold, high band) | met |
+| oxide stress (own row) | 1.98 V or less | 1.25 V | 1.25 V | 1.29 V (ss_hot, high band) | met |
+
+The sequencer's bench, reset test and flow, the drawn core and the planted faults are not built yet. `signoff/pending` lists them with every open row, and the run ends SIGNOFF OPEN.
 
 ## How it is built
 
