@@ -11,6 +11,15 @@ seq_spice = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(seq_spice)
 
 
+def variant(tmp_path, old, new):
+    # one fault planted in a copy of the good netlist
+    text = (CASES / "good.v").read_text()
+    assert old in text
+    path = tmp_path / "variant.v"
+    path.write_text(text.replace(old, new))
+    return str(path)
+
+
 def cell_lines(path):
     return [line.split() for line in path.read_text().splitlines() if line.startswith("X")]
 
@@ -30,12 +39,13 @@ def test_kit_pin_order(tmp_path):
 
 def test_unknown_cell_fails(tmp_path):
     with pytest.raises(seq_spice.NetlistError, match="inv_99"):
-        seq_spice.build(str(CASES / "unknown_cell.v"), str(tmp_path / "out.spice"))
+        seq_spice.build(variant(tmp_path, "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_99"),
+                        str(tmp_path / "out.spice"))
 
 
 def test_unconnected_input_fails(tmp_path):
     with pytest.raises(seq_spice.NetlistError, match="RESET_B is unconnected"):
-        seq_spice.build(str(CASES / "open_input.v"), str(tmp_path / "out.spice"))
+        seq_spice.build(variant(tmp_path, ".RESET_B(EN), ", ""), str(tmp_path / "out.spice"))
 
 
 def test_missing_netlist_fails(tmp_path):
