@@ -16,20 +16,25 @@ Ven en_n 0 PWL(0 {vddd} {en_rise} {vddd} {en_rise+50p} 0)
 Xen_driver en_n 0 0 vbench vbench EN sky130_fd_sc_hd__inv_2
 
 * Sequencer and its loads
-Xseq REFCLK EN PU FC READY VDDD 0 vco_seq
+Xseq REFCLK EN PU FC HOLD READY VDDD 0 vco_seq
 Cpu PU 0 0.5p
 Cfc FC 0 0.2p
+Chold HOLD 0 0.2p
 Cready READY 0 0.2p
 
-.save v(EN) v(PU) v(FC) v(READY)
+.save v(EN) v(PU) v(FC) v(HOLD) v(READY)
 * Without a maximum step ngspice holds every step to 5 ps, which is eight times slower here.
 .tran 5p 120n 0 50p
 
 .meas tran pu_rise_s trig v(EN) val='vddd/2' rise=1 targ v(PU) val='vddd/2' rise=1
 .meas tran fc_fall_s trig v(EN) val='vddd/2' rise=1 targ v(FC) val='vddd/2' fall=1
 .meas tran ready_s trig v(EN) val='vddd/2' rise=1 targ v(READY) val='vddd/2' rise=1
+.meas tran hold_rise_s trig v(EN) val='vddd/2' rise=1 targ v(HOLD) val='vddd/2' rise=1
+.meas tran hold_fall_s trig v(EN) val='vddd/2' rise=1 targ v(HOLD) val='vddd/2' fall=1
 .meas tran pu_rise_ns param='pu_rise_s*1e9'
 .meas tran fc_fall_ns param='fc_fall_s*1e9'
 .meas tran ready_ns param='ready_s*1e9'
+.meas tran hold_rise_ns param='hold_rise_s*1e9'
+.meas tran hold_fall_ns param='hold_fall_s*1e9'
 
 .end

@@ -1,7 +1,8 @@
 // Wake-up sequencer of the VCO. PU follows EN through one buffer, and FC rises with EN.
 // Once EN has passed a two-stage synchroniser, a counter runs on REFCLK, FC falls after
-// FC_CYCLES and READY rises after READY_CYCLES. EN low resets every flop asynchronously
-// and gates REFCLK at the first gate, so nothing toggles in power-down.
+// FC_CYCLES, HOLD is high from FC's fall until READY rises after READY_CYCLES. EN low
+// resets every flop asynchronously and gates REFCLK at the first gate, so nothing toggles
+// in power-down.
 
 module vco_seq #(
     parameter int unsigned FC_CYCLES    = 3,
@@ -11,6 +12,7 @@ module vco_seq #(
     input  logic EN,
     output logic PU,
     output logic FC,
+    output logic HOLD,
     output logic READY
 );
 
@@ -23,6 +25,7 @@ module vco_seq #(
     logic fc_done;
     logic ready_q;
     logic fc_next;
+    logic hold_next;
 
     // PU driver
     // buf_16 is kept as an instance because synthesis would turn PU = EN into a wire. It drives
@@ -91,6 +94,15 @@ module vco_seq #(
     sky130_fd_sc_hd__buf_4 fc_driver (
         .A(fc_next),
         .X(FC)
+    );
+
+    // HOLD driver
+    // Both flags come from flops on the same edge, so HOLD rises as FC falls, without a gap.
+    assign hold_next = fc_done && !ready_q;
+
+    sky130_fd_sc_hd__buf_4 hold_driver (
+        .A(hold_next),
+        .X(HOLD)
     );
 
     // READY driver

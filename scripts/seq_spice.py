@@ -7,7 +7,7 @@ import re
 import sys
 
 TOP = "vco_seq"
-TOP_PORTS = ["REFCLK", "EN", "PU", "FC", "READY", "VDDD", "VSS"]
+TOP_PORTS = ["REFCLK", "EN", "PU", "FC", "HOLD", "READY", "VDDD", "VSS"]
 SUPPLY_PINS = {"VPWR": "VDDD", "VPB": "VDDD", "VGND": "VSS", "VNB": "VSS"}
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd"
 

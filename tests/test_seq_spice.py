@@ -27,7 +27,7 @@ def cell_lines(path):
 def test_kit_pin_order(tmp_path):
     output = tmp_path / "vco_seq.spice"
     cells, _ = seq_spice.build(str(CASES / "good.v"), str(output))
-    assert cells == 4
+    assert cells == 5
     lines = {words[0]: words for words in cell_lines(output)}
     # the kit's dfrtp_1 line: CLK D RESET_B VGND VNB VPB VPWR Q
     assert lines["Xflop"][1:] == ["clock_n", "EN", "EN", "VSS", "VSS", "VDDD", "VDDD", "READY",
