@@ -11,7 +11,11 @@ VBAND band_cmd 0 {band*vddd}
 VTRIM1 trim1_cmd 0 {floor(code/2)*vddd}
 VTRIM0 trim0_cmd 0 {(code - 2*floor(code/2))*vddd}
 VVTUNE vtune_cmd 0 {vtune_end ? vdd - 0.2 : 0.2}
-.nodeset v(xdut.fc)=0 v(xdut.xseq.fc_done)=1.62 v(xdut.xseq.ready_q)=1.62
+* sequencer done: both latches of the ready_q (x_24_) and fc_done (x_25_) flops, as in the top deck
+.nodeset v(xdut.xseq.x_24_.a_543_47#)=0 v(xdut.xseq.x_24_.a_761_289#)={vddd}
+.nodeset v(xdut.xseq.x_24_.a_1108_47#)={vddd} v(xdut.xseq.x_24_.a_1283_21#)=0
+.nodeset v(xdut.xseq.x_25_.a_543_47#)=0 v(xdut.xseq.x_25_.a_761_289#)={vddd}
+.nodeset v(xdut.xseq.x_25_.a_1108_47#)={vddd} v(xdut.xseq.x_25_.a_1283_21#)=0
 
 * differential test current into the tank
 ITANK xdut.tankn xdut.tankp dc 0 ac 1
@@ -20,7 +24,7 @@ ITANK xdut.tankn xdut.tankp dc 0 ac 1
 * drains held by sources at VDDA plus and minus vid/2
 VSUPG supg 0 {vdd}
 VID vid 0 0
-XPBIAS iref_g vg_g fc_g vdd_on supg 0 vco_bias
+XPBIAS iref_g vg_g fc_g fc_g vdd_on supg 0 vco_bias
 XPTAIL t_g vg_g vdd_on bandb_g 0 vco_tail
 XPLT s_g t_g ind_tail
 XPAIR dp_g dn_g s_g 0 vco_pair

@@ -10,7 +10,11 @@ VBAND band_cmd 0 {band*vddd}
 VTRIM1 trim1_cmd 0 0
 VTRIM0 trim0_cmd 0 {vddd}
 VVTUNE vtune_cmd 0 {vdd/2}
-.nodeset v(xdut.fc)=0 v(xdut.xseq.fc_done)=1.62 v(xdut.xseq.ready_q)=1.62
+* sequencer done: both latches of the ready_q (x_24_) and fc_done (x_25_) flops, as in the top deck
+.nodeset v(xdut.xseq.x_24_.a_543_47#)=0 v(xdut.xseq.x_24_.a_761_289#)={vddd}
+.nodeset v(xdut.xseq.x_24_.a_1108_47#)={vddd} v(xdut.xseq.x_24_.a_1283_21#)=0
+.nodeset v(xdut.xseq.x_25_.a_543_47#)=0 v(xdut.xseq.x_25_.a_761_289#)={vddd}
+.nodeset v(xdut.xseq.x_25_.a_1108_47#)={vddd} v(xdut.xseq.x_25_.a_1283_21#)=0
 
 * test currents: differential into the tank, common into S
 ITANK xdut.tankn xdut.tankp dc 0 ac 1

@@ -3,8 +3,13 @@ Top: start-up from EN with the sequencer, then the settled oscillator
 .include benches/harness.spice
 .include benches/divider_load.spice
 
-* run 1 starts with EN low, run 2 with EN already high
+* run 1 starts with EN low, the offset pass and the settled run with EN already high
 .param en_start=0
+.param seq_done=0
+.param gp_start=0
+.param gn_start=0
+.param settled_ns=70
+.csparam settled_stop={settled_ns*1n}
 .csparam fcentre={band ? 3125e6 : 2500e6}
 
 * commands: nominal trim code 1, mid tuning
@@ -17,14 +22,36 @@ VVTUNE vtune_cmd 0 {vdd/2}
 
 * 1 mV differential imbalance at t = 0
 .ic v(xdut.tankp)={vdd+0.5m} v(xdut.tankn)={vdd-0.5m}
-* settled run: the sequencer done at the operating point (FC low, checked below)
-.nodeset v(xdut.fc)=0 v(xdut.xseq.fc_done)=1.62 v(xdut.xseq.ready_q)=1.62
 
-.save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(ready) v(xdut.fc) v(xdut.s)
-.save v(xdut.xcore.xbank.gp) v(xdut.xcore.xbank.gn) v(vtune) v(xdut.xbuf.s)
+* sequencer flops of ready_q (x_24_) and fc_done (x_25_)
+* A .nodeset on their outputs did not hold in every mismatch sample, so both latches of each
+* flop are set: in reset for run 1, with READY high and FC and HOLD low for the settled runs.
+* The instance names come from synthesis, and tests/test_top_deck.py checks them against
+* build/seq/vco_seq.spice.
+.ic v(xdut.xseq.x_24_.a_543_47#)={vddd*(1-seq_done)} v(xdut.xseq.x_24_.a_761_289#)={vddd*seq_done}
+.ic v(xdut.xseq.x_24_.a_1108_47#)={vddd*seq_done} v(xdut.xseq.x_24_.a_1283_21#)={vddd*(1-seq_done)}
+.ic v(xdut.xseq.x_25_.a_543_47#)={vddd*(1-seq_done)} v(xdut.xseq.x_25_.a_761_289#)={vddd*seq_done}
+.ic v(xdut.xseq.x_25_.a_1108_47#)={vddd*seq_done} v(xdut.xseq.x_25_.a_1283_21#)={vddd*(1-seq_done)}
+
+* varactor gates
+* Run 1 takes them from the power-down operating point, so it starts as without them. The
+* settled run starts them offset by what the offset pass measured, so that their mean sits on
+* VB while oscillating and not 530 ns later.
+.ic v(xdut.xcore.xbank.gp)={gp_start} v(xdut.xcore.xbank.gn)={gn_start}
+
+.save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(ready) v(xdut.fc) v(xdut.hold) v(xdut.s)
+.save v(xdut.xcore.xbank.gp) v(xdut.xcore.xbank.gn) v(xdut.xcore.xbank.vb) v(vtune) v(xdut.xbuf.s)
 .save i(vidda) i(viddd) i(viref) @l.xdut.xlt.l1[i]
 
 .control
+* gates at power-down
+op
+let gp_pd = v(xdut.xcore.xbank.gp)
+let gn_pd = v(xdut.xcore.xbank.gn)
+alterparam gp_start=$&gp_pd
+alterparam gn_start=$&gn_pd
+reset
+
 * run 1: start-up
 tran 5p 150n
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
@@ -32,14 +59,44 @@ let vready = v(ready)
 wrdata startup.txt vdiff vready
 meas tran itail_release avg @l.xdut.xlt.l1[i] from=110n to=150n
 
-* run 2: settled
+* gates at the enabled operating point
 alterparam en_start=1
+alterparam seq_done=1
 reset
-tran 5p 70n
-meas tran fc_settled_v find v(xdut.fc) at=0.5n
+op
+let gp_on = v(xdut.xcore.xbank.gp)
+let gn_on = v(xdut.xcore.xbank.gn)
+alterparam gp_start=$&gp_on
+alterparam gn_start=$&gn_on
+reset
+
+* offset pass: the swing is full within 5 ns, so 12 whole cycles from 5 ns give the offset
+tran 5p 12n
+let vdiff = v(xdut.tankp) - v(xdut.tankn)
+meas tran offset_from when vdiff=0 rise=1 td=5n
+meas tran offset_to when vdiff=0 rise=13 td=5n
+meas tran gp_osc avg v(xdut.xcore.xbank.gp) from=$&offset_from to=$&offset_to
+meas tran gn_osc avg v(xdut.xcore.xbank.gn) from=$&offset_from to=$&offset_to
+* VB at t = 0 carries no gate current, so it is the bias the gates settle on
+let vb_bias = v(xdut.xcore.xbank.vb)[0]
+let gp_settled = v(xdut.xcore.xbank.gp)[0] + vb_bias - gp_osc
+let gn_settled = v(xdut.xcore.xbank.gn)[0] + vb_bias - gn_osc
+alterparam gp_start=$&gp_settled
+alterparam gn_start=$&gn_settled
+reset
+
+* settled run
+tran 5p $&settled_stop
+meas tran fc_settled_v max v(xdut.fc)
+meas tran hold_settled_v max v(xdut.hold)
+meas tran ready_settled_v min v(ready)
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 let voutd = v(outp) - v(outn)
 wrdata settled.txt vdiff voutd
+* the long run (make longrun) keeps the gates and VB as well
+if settled_stop > 1e-7
+  wrdata gates.txt v(xdut.xcore.xbank.gp) v(xdut.xcore.xbank.gn) v(xdut.xcore.xbank.vb)
+end
 meas tran itail_final avg @l.xdut.xlt.l1[i] from=40n to=70n
 meas tran vppd pp voutd from=50n to=70n
 let vppd_mv = vppd*1000
@@ -50,6 +107,15 @@ meas tran t_first when vdiff=0 rise=1 td=45n
 meas tran t_last when vdiff=0 rise=41 td=45n
 let fosc = 40/(t_last - t_first)
 let fcentre_err_pct = 100*(fosc - fcentre)/fcentre
+
+* gates against the bias, over the cycles of the frequency reading
+meas tran gp_final avg v(xdut.xcore.xbank.gp) from=$&t_first to=$&t_last
+meas tran gn_final avg v(xdut.xcore.xbank.gn) from=$&t_first to=$&t_last
+let gp_error = abs(gp_final - tran2.vb_bias)
+let gn_error = abs(gn_final - tran2.vb_bias)
+compose gate_errors values $&gp_error $&gn_error
+let gate_offset_mv = 1000*vecmax(gate_errors)
+
 let vox_gp = v(xdut.xcore.xbank.gp) - v(vtune)
 let vox_gn = v(xdut.xcore.xbank.gn) - v(vtune)
 let vox_pair = v(xdut.tankp) - v(xdut.s)
@@ -66,6 +132,7 @@ let tail_settle_pct = 100*abs(tran1.itail_release - itail_final)/itail_final
 echo "vppd_mv = $&vppd_mv"
 echo "idd_ma = $&idd_ma"
 echo "fcentre_err_pct = $&fcentre_err_pct"
+echo "gate_offset_mv = $&gate_offset_mv"
 echo "vox_max_v = $&vox_max_v"
 echo "tail_settle_pct = $&tail_settle_pct"
 .endc

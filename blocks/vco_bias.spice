@@ -1,16 +1,18 @@
-* Bias: IREF diode, R_F C_F gate filter, fast-charge replica, power-down
-.subckt vco_bias IREF VG FC PU VDDA VSS
+* Bias: IREF diode, R_F C_F gate filter, fast-charge replica, HOLD path, power-down
+.subckt vco_bias IREF VG FC HOLD PU VDDA VSS
 
 * local control inverters
 XIPU PU VSS VSS VDDA VDDA PUB sky130_fd_sc_hd__inv_1
 XIFC FC VSS VSS VDDA VDDA FCB sky130_fd_sc_hd__inv_1
+XIHOLD HOLD VSS VSS VDDA VDDA HOLDB sky130_fd_sc_hd__inv_1  $ minimum size, under 0.2 pF of switch gates
+XIHOLDD HOLDB VSS VSS VDDA VDDA HOLDD sky130_fd_sc_hd__inv_1  $ delays the dummies by one gate
 
 * reference diode, closed through a switch that carries no DC current
 * In power-down the switch opens and D is pulled low, so the diode is off and
 * the IREF pin sees an open circuit.
 XMD IREF D VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=0.58 pd=6.3 ps=6.3  $ mirror unit, 100 uA
 XMIN IREF PU D VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=0.58 pd=6.3 ps=6.3  $ gate current only
-* The NMOS alone is nearly off at ss_cold, 1.62 V, with D near 0.86 V.
+* The NMOS alone is nearly off at ss_cold, 1.62 V, with D near 0.97 V.
 XMINP IREF PUB D VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.58 as=0.58 pd=6.3 ps=6.3  $ low-threshold half of the gate
 XMDPD D PUB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds D low in power-down
 
@@ -41,4 +43,16 @@ XMR R R VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=20 ad=5.8 as=5.8 pd=63 ps=
 * transmission gate, so the two overlap charges at release largely cancel
 XMFC R FC VG VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=20 ad=5.8 as=5.8 pd=49 ps=49  $ with the PMOS, under 1 ns on 11 pF at ss_cold
 XMFCP R FCB VG VDDA sky130_fd_pr__pfet_01v8_lvt W=120 L=0.35 nf=60 ad=17.4 as=17.4 pd=140 ps=140  $ conducts well at VG near 1 V where the NMOS is weak
+
+* HOLD ties VG to D, the diode's gate, past R_F, so the replica's error decays
+* through the diode's own 1/gm (about 2 kohm on C_F) before READY. The
+* replica gets VG close, and the diode sets its final value.
+XMHOLD D HOLD VG VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.16 pd=12.6 ps=12.6  $ 0.1 kohm at ff_hot, off at ss_cold
+XMHOLDP D HOLDB VG VDDA sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=24 ad=6.96 as=6.96 pd=63 ps=63  $ about 1 kohm at ss_cold, under the diode's 1/gm
+
+* Dummies on VG take back the charge that the switch leaves there at
+* release. They turn on one gate delay after the switch turns off, so none of
+* that charge is drawn through the switch while it still conducts.
+XMHOLDPD VG HOLDD VG VDDA sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35 nf=16 ad=4.64 as=4.64 pd=42 ps=42  $ 32 um leaves a release step within 0.3 mV at every corner
+XMHOLDD VG HOLDB VG VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=0.58 pd=6.3 ps=6.3  $ half of XMHOLD
 .ends vco_bias

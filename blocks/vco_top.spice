@@ -2,11 +2,11 @@
 .include build/seq/vco_seq.spice
 .subckt vco_top VDDA VDDD VSS EN REFCLK IREF BAND TRIM1 TRIM0 VTUNE OUTP OUTN READY
 XLD TANKP TANKN VDDA ind_diff
-XCORE TANKP TANKN S T VG PU BAND TRIM0 TRIM1 VTUNE VDDA VSS vco_core
+XCORE TANKP TANKN S T VG PU FC HOLD BAND TRIM0 TRIM1 VTUNE VDDA VSS vco_core
 XLT S T ind_tail
 XBUF TANKP TANKN OUTP OUTN VG PU VDDA VSS vco_buf
-XBIAS IREF VG FC PU VDDA VSS vco_bias
-XSEQ REFCLK EN PU FC READY VDDD VSS vco_seq
+XBIAS IREF VG FC HOLD PU VDDA VSS vco_bias
+XSEQ REFCLK EN PU FC HOLD READY VDDD VSS vco_seq
 
 * wire load estimates, 0.1 fF/um of metal 3 to 5 over the routes of the floor plan
 CWTP TANKP VSS 12f
@@ -16,6 +16,7 @@ CWT T VSS 8f
 CWVG VG VSS 25f
 CWPU PU VSS 40f
 CWFC FC VSS 15f
+CWHOLD HOLD VSS 15f
 CWOP OUTP VSS 6f
 CWON OUTN VSS 6f
 .ends vco_top

@@ -92,6 +92,22 @@ def frequency(t, v, start, stop):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
+def cycle_mean(t, v, reference, start, stop):
+    """Mean of v over the whole cycles of reference (rising zero crossings) within [start, stop]."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or np.shape(reference) != t.shape or t.ndim != 1:
+        raise MeasurementError("time and value arrays differ in shape")
+    _, inside_reference = _window(t, reference, start, stop)
+    crossings = rising_crossings(t[(t >= start) & (t <= stop)], inside_reference)
+    if len(crossings) < 2:
+        raise MeasurementError(f"no whole cycle between {start:g} and {stop:g} s")
+    begin, end = crossings[0], crossings[-1]
+    inside = (t > begin) & (t < end)
+    times = np.concatenate(([begin], t[inside], [end]))
+    values = np.concatenate(([np.interp(begin, t, v)], v[inside], [np.interp(end, t, v)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (end - begin))
+
+
 def envelope(t, v):
     """Peak-to-peak of v in each whole cycle, at the cycle's centre.
 

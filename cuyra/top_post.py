@@ -7,24 +7,44 @@ from pathlib import Path
 
 import numpy as np
 
-from cuyra.measure import (MeasurementError, envelope, read_wrdata, rising_crossings,
-                           ripple_pct, settle_time)
+from cuyra import cover
+from cuyra.measure import (MeasurementError, cycle_mean, envelope, frequency, read_wrdata,
+                           rising_crossings, ripple_pct, settle_time)
 
 STARTUP = "startup.txt"
 SETTLED = "settled.txt"
+GATES = "gates.txt"
 EN_NS = 10.0
 
-# The settled run starts from a kick as well, so only its second half counts.
-SETTLED_FROM = 0.5
+# The settled run starts from a kick as well, so only 35 to 70 ns counts. The window is fixed
+# so that the long run (settled_ns = 2500) reads the same cycles.
+SETTLED_WINDOW = (35e-9, 70e-9)
+
+
+def settled_window(data):
+    start, stop = SETTLED_WINDOW
+    if data["time"][-1] < stop:
+        raise MeasurementError(f"settled run stops at {data['time'][-1]:.3g} s, before {stop:.3g} s")
+    return start, stop
 
 
 def settled_envelope(data):
+    start, stop = settled_window(data)
     time, vdiff = data["time"], data["vdiff"]
-    inside = time >= time[0] + SETTLED_FROM * (time[-1] - time[0])
+    inside = (time >= start) & (time <= stop)
     _, swing = envelope(time[inside], vdiff[inside])
     if len(swing) < 2:
         raise MeasurementError("settled run holds fewer than two whole cycles")
     return swing
+
+
+def settled_frequency(data):
+    return frequency(data["time"], data["vdiff"], *settled_window(data))
+
+
+def ready_frequency(data, ready):
+    """Frequency of run 1 from READY to its end."""
+    return frequency(data["time"], data["vdiff"], ready, data["time"][-1])
 
 
 def ready_time(time, vready, en_time, level):
@@ -49,6 +69,9 @@ def figures(folder, en_ns, vddd):
     t90 = settle_time(centres, swing, float(final_swing.mean()), 0.9)
     ready = ready_time(startup["time"], startup["vready"], en_time, vddd / 2)
 
+    final_frequency = settled_frequency(settled)
+    wake_frequency = ready_frequency(startup, ready)
+
     t90_ns = (t90 - en_time) * 1e9
     ready_ns = (ready - en_time) * 1e9
     return {
@@ -56,13 +79,109 @@ def figures(folder, en_ns, vddd):
         "ready_ns": ready_ns,
         "ready_margin_ns": ready_ns - t90_ns,
         "ripple_pct": ripple_pct(final_swing),
+        "fsettled_mhz": final_frequency / 1e6,
+        "fready_mhz": wake_frequency / 1e6,
+        "fready_err_pct": 100 * (wake_frequency - final_frequency) / final_frequency,
     }
+
+
+# long run (make longrun): the short readings must sit this close to its end
+LONG_LIMIT_PCT = 0.05
+LONG_STOP = 2.4e-6
+FINAL_SPAN = 200e-9
+PROFILE_STEP = 250e-9
+
+
+def final_frequency(data):
+    time = data["time"]
+    if time[-1] < LONG_STOP:
+        raise MeasurementError(f"long run stops at {time[-1]:.3g} s, before {LONG_STOP:.3g} s")
+    return frequency(time, data["vdiff"], time[-1] - FINAL_SPAN, time[-1])
+
+
+def profile(data, gates, step=PROFILE_STEP):
+    """Frequency and the gates' and VB's means over consecutive windows from 50 ns."""
+    time, vdiff = data["time"], data["vdiff"]
+    if gates["time"].shape != time.shape or not (gates["time"] == time).all():
+        raise MeasurementError("gate and tank files have different time points")
+    rows = []
+    start = 50e-9
+    while start + step <= time[-1] * (1 + 1e-9):
+        stop = start + step
+        row = {"start_ns": start * 1e9, "mhz": frequency(time, vdiff, start, stop) / 1e6}
+        for name in ("gp", "gn", "vb"):
+            row[f"{name}_mv"] = cycle_mean(time, gates[name], vdiff, start, stop) * 1e3
+        rows.append(row)
+        start = stop
+    if not rows:
+        raise MeasurementError("long run holds no profile window")
+    return rows
+
+
+def long_figures(folder, cover_file):
+    data = read_wrdata(Path(folder) / SETTLED, ["vdiff", "voutd"])
+    gates = read_wrdata(Path(folder) / GATES, ["gp", "gn", "vb"])
+    final = final_frequency(data)
+    settled = settled_frequency(data)
+    point = cover.measure_run(cover_file)
+    figures = {
+        "final_mhz": final / 1e6,
+        "settled_mhz": settled / 1e6,
+        "settled_err_pct": 100 * (settled - final) / final,
+        "cover_mhz": point / 1e6,
+        "cover_err_pct": 100 * (point - final) / final,
+    }
+    return figures, profile(data, gates)
+
+
+def single(folder, patterns):
+    matches = sorted({match for pattern in patterns for match in Path(folder).glob(pattern)})
+    if len(matches) != 1:
+        raise MeasurementError(f"{len(matches)} matches for {patterns} in {folder}, need 1")
+    return matches[0]
+
+
+def long_report(top_folder, cover_folder, corner):
+    """Prints both bands' long-run figures; 1 if any is missing or beyond the limit."""
+    failed = False
+    for band in (0, 1):
+        try:
+            runs = [f"{corner}_band_{band}", f"{corner}_band_{band}[._]*"]
+            point_file = f"cover_{cover.run_name(1, cover.MID)}.txt"
+            run = single(Path(top_folder) / "spec" / "top", runs)
+            point = single(Path(cover_folder) / "spec" / "cover",
+                           [f"{name}/{point_file}" for name in runs])
+            figures, rows = long_figures(run, point)
+        except (MeasurementError, OSError) as error:
+            print(f"top_post: band {band}: {error}", file=sys.stderr)
+            failed = True
+            continue
+
+        for name, value in figures.items():
+            print(f"band {band} {name} = {value:.4f}")
+        for row in rows:
+            print(f"band {band} from {row['start_ns']:6.0f} ns: {row['mhz']:9.3f} MHz, "
+                  f"gp {row['gp_mv']:8.2f} mV, gn {row['gn_mv']:8.2f} mV, vb {row['vb_mv']:8.2f} mV")
+        for name in ("settled_err_pct", "cover_err_pct"):
+            if abs(figures[name]) > LONG_LIMIT_PCT:
+                print(f"top_post: band {band}: {name} = {figures[name]:+.4f}, beyond "
+                      f"{LONG_LIMIT_PCT}%", file=sys.stderr)
+                failed = True
+    return 1 if failed else 0
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--en-ns", type=float, default=EN_NS, help="time at which EN rises in run 1")
+    parser.add_argument("--long", type=Path, help="signoff output of the long top run")
+    parser.add_argument("--cover-point", type=Path, help="signoff output of its cover point")
+    parser.add_argument("--corner", default="tt")
     options = parser.parse_args(argv)
+
+    if options.long or options.cover_point:
+        if not (options.long and options.cover_point):
+            parser.error("--long and --cover-point go together")
+        return long_report(options.long, options.cover_point, options.corner)
 
     try:
         folder = os.environ.get("SIGNOFF_DIR")

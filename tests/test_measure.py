@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from cuyra import top_post
-from cuyra.measure import (MeasurementError, band_margin, envelope, frequency, read_wrdata,
-                           rising_crossings, ripple_pct, settle_time)
+from cuyra.measure import (MeasurementError, band_margin, cycle_mean, envelope, frequency,
+                           read_wrdata, rising_crossings, ripple_pct, settle_time)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -56,6 +56,35 @@ def test_frequency_needs_four_crossings():
         frequency(t, v, 0, 1.1e-9)
     with pytest.raises(MeasurementError):
         frequency(t, np.zeros_like(t), 0, 20e-9)
+
+
+# mean over whole cycles
+
+def test_cycle_mean_of_offset_sine():
+    # 0.4 V of swing around 1.5 V: whole cycles leave the offset alone
+    t, v = sine(3.1e9, 10e-9, amplitude=0.4, phase=1.0)
+    reference = np.sin(2 * math.pi * 3.1e9 * t)
+    stop = 2e-9 + 4.25 / 3.1e9
+    assert cycle_mean(t, 1.5 + v, reference, 2e-9, stop) == pytest.approx(1.5, abs=1e-6)
+    # a plain average over the same span is off by the quarter cycle left over
+    inside = (t >= 2e-9) & (t <= stop)
+    assert abs(np.mean(1.5 + v[inside]) - 1.5) > 2e-3
+
+
+def test_cycle_mean_follows_a_step():
+    t = np.arange(0, 20e-9, 1e-12)
+    reference = np.sin(2 * math.pi * 2.5e9 * t)
+    level = np.where(t < 10e-9, 1.49, 1.50)
+    assert cycle_mean(t, level, reference, 1e-9, 9e-9) == pytest.approx(1.49, abs=1e-6)
+    assert cycle_mean(t, level, reference, 11e-9, 19e-9) == pytest.approx(1.50, abs=1e-6)
+
+
+def test_cycle_mean_needs_a_whole_cycle():
+    t, v = sine(2.5e9, 10e-9)
+    with pytest.raises(MeasurementError):
+        cycle_mean(t, v, v, 1e-9, 1.3e-9)
+    with pytest.raises(MeasurementError):
+        cycle_mean(t, v, v[:-1], 1e-9, 9e-9)
 
 
 # envelope and settling
@@ -209,6 +238,56 @@ def test_top_figures_known_answers():
     assert results["ready_ns"] == pytest.approx(70.0, abs=0.01)
     assert results["ready_margin_ns"] == pytest.approx(results["ready_ns"] - results["t90_ns"])
     assert results["ripple_pct"] == pytest.approx(4.0, abs=0.01)
+    assert results["fsettled_mhz"] == pytest.approx(500.0, rel=1e-6)
+    assert results["fready_mhz"] == pytest.approx(500.0, rel=1e-6)
+    assert results["fready_err_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+def scale_time(factor):
+    def change(data):
+        data[:, 0::2] *= factor
+        return data
+    return change
+
+
+def test_top_fready_error_takes_either_run(tmp_path):
+    # a run compressed in time by 1/1.002 runs 0.2% fast
+    fast_start = copy_case(tmp_path / "a", startup=scale_time(1 / 1.002))
+    assert top_post.figures(fast_start, 10.0, 1.8)["fready_err_pct"] == pytest.approx(0.2, abs=1e-4)
+    fast_settled = copy_case(tmp_path / "b", settled=scale_time(1 / 1.002))
+    assert top_post.figures(fast_settled, 10.0, 1.8)["fready_err_pct"] == pytest.approx(
+        100 * (1 / 1.002 - 1), abs=1e-4)
+
+
+def chirp(times, frequencies, stop, step=1e-12):
+    """Phase-continuous sine whose frequency steps to frequencies[i] at times[i]."""
+    t = np.arange(0, stop, step)
+    f = np.full_like(t, frequencies[0])
+    for start, value in zip(times[1:], frequencies[1:]):
+        f[t >= start] = value
+    return {"time": t, "vdiff": np.sin(2 * math.pi * np.cumsum(f) * step + 0.3)}
+
+
+def test_ready_frequency_starts_at_ready():
+    data = chirp([0, 60e-9], [450e6, 500e6], 100e-9)
+    assert top_post.ready_frequency(data, 60e-9) == pytest.approx(500e6, rel=2e-4)
+    assert top_post.ready_frequency(data, 20e-9) < 480e6
+
+
+def test_settled_frequency_reads_35_to_70ns():
+    data = chirp([0, 35e-9, 70e-9], [2.0e9, 2.5e9, 3.0e9], 90e-9)
+    assert top_post.settled_frequency(data) == pytest.approx(2.5e9, rel=2e-4)
+
+
+def test_settled_frequency_needs_70ns():
+    with pytest.raises(MeasurementError):
+        top_post.settled_frequency(chirp([0], [2.5e9], 60e-9))
+
+
+def test_ready_frequency_needs_cycles_after_ready():
+    data = chirp([0], [500e6], 100e-9)
+    with pytest.raises(MeasurementError):
+        top_post.ready_frequency(data, 99e-9)
 
 
 def test_top_times_follow_en():
@@ -231,7 +310,9 @@ def test_top_post_prints_figures(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDDD", "1.8")
     assert top_post.main(["--en-ns", "10"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["t90_ns", "ready_ns", "ready_margin_ns", "ripple_pct"]
+    assert [line.split(" = ")[0] for line in lines] == [
+        "t90_ns", "ready_ns", "ready_margin_ns", "ripple_pct", "fsettled_mhz", "fready_mhz",
+        "fready_err_pct"]
 
 
 def never_ready(data):
@@ -243,6 +324,14 @@ def cut_at_25ns(data):
     return data[data[:, 0] <= 25e-9]
 
 
+def cut_at_60ns(data):
+    return data[data[:, 0] <= 60e-9]
+
+
+def cut_after_ready(data):
+    return data[data[:, 0] <= 82e-9]
+
+
 def drop(data):
     return None
 
@@ -250,6 +339,8 @@ def drop(data):
 @pytest.mark.parametrize("startup, settled", [
     (never_ready, None),
     (cut_at_25ns, None),
+    (cut_after_ready, None),
+    (None, cut_at_60ns),
     (None, drop),
     (drop, None),
 ])
@@ -275,3 +366,75 @@ def test_top_post_needs_settings(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(TOP_CASE))
     monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
     assert top_post.main([]) == 1
+
+
+# long run report (make longrun), on runs written here
+
+def write_wrdata(path, time, columns):
+    rows = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, rows, fmt=" %.10e")
+
+
+def long_case(folder, early_mhz, final_mhz, cover_mhz, stop=2.5e-6, gates=True):
+    """Both bands' long runs at early_mhz until 1 us and final_mhz after, and a cover point."""
+    step = 0.1e-9
+    t = np.arange(0, round(stop / step) + 1) * step
+    f = np.where(t < 1e-6, early_mhz, final_mhz) * 1e6
+    vdiff = 0.9 * np.sin(2 * math.pi * np.cumsum(f) * step + 0.3)
+    gp = 1.50 + 0.3 * vdiff + np.where(t < 1e-6, 0.004, 0.0)
+    t_point = np.arange(0, 20e-9 + 2e-12, 4e-12)
+
+    for band in (0, 1):
+        # signoff names a run's folder with its extra parameters, if any
+        run = folder / "top" / "spec" / "top" / ("tt_band_0" if band == 0 else "tt_band_1_x_1.0")
+        point = folder / "cover" / "spec" / "cover" / f"tt_band_{band}_cover_point_1.0"
+        run.mkdir(parents=True)
+        point.mkdir(parents=True)
+        write_wrdata(run / "settled.txt", t, [vdiff, 0.5 * vdiff])
+        if gates:
+            write_wrdata(run / "gates.txt", t, [gp, 3.0 - gp, np.full_like(t, 1.495)])
+        write_wrdata(point / "cover_c1_mid.txt", t_point,
+                     [0.9 * np.sin(2 * math.pi * cover_mhz * 1e6 * t_point)])
+    return folder
+
+
+def test_long_figures_known_answers(tmp_path):
+    folder = long_case(tmp_path, 501.0, 500.0, 500.1)
+    figures, rows = top_post.long_figures(
+        folder / "top/spec/top/tt_band_0",
+        folder / "cover/spec/cover/tt_band_0_cover_point_1.0/cover_c1_mid.txt")
+    assert figures["final_mhz"] == pytest.approx(500.0, abs=0.01)
+    assert figures["settled_mhz"] == pytest.approx(501.0, abs=0.01)
+    assert figures["settled_err_pct"] == pytest.approx(0.2, abs=2e-3)
+    assert figures["cover_err_pct"] == pytest.approx(0.02, abs=2e-3)
+    assert [row["start_ns"] for row in rows[:2]] == pytest.approx([50, 300])
+    assert rows[0]["gp_mv"] == pytest.approx(1504.0, abs=0.01)
+    assert rows[0]["gn_mv"] == pytest.approx(1496.0, abs=0.01)
+    assert rows[-1]["gp_mv"] == pytest.approx(1500.0, abs=0.01)
+    assert rows[-1]["vb_mv"] == pytest.approx(1495.0, abs=0.01)
+
+
+@pytest.mark.parametrize("early, cover, result", [
+    (500.2, 500.1, 0),
+    (501.0, 500.1, 1),
+    (499.0, 500.1, 1),
+    (500.2, 499.6, 1),
+])
+def test_long_report_holds_both_readings_to_the_limit(tmp_path, capsys, early, cover, result):
+    folder = long_case(tmp_path, early, 500.0, cover)
+    assert top_post.long_report(folder / "top", folder / "cover", "tt") == result
+    lines = capsys.readouterr().out.splitlines()
+    assert "band 1 final_mhz = 500.0000" in lines
+    assert sum(line.startswith("band 0 from ") for line in lines) == 9
+
+
+@pytest.mark.parametrize("change", ["short", "no_gates", "no_cover"])
+def test_long_report_fails_on_bad_run(tmp_path, capsys, change):
+    folder = long_case(tmp_path, 500.2, 500.0, 500.1, stop=2.0e-6 if change == "short" else 2.5e-6,
+                       gates=change != "no_gates")
+    if change == "no_cover":
+        (folder / "cover/spec/cover/tt_band_1_cover_point_1.0/cover_c1_mid.txt").unlink()
+    assert top_post.long_report(folder / "top", folder / "cover", "tt") == 1
+    captured = capsys.readouterr()
+    assert "band 1 final_mhz" not in captured.out
+    assert "top_post: band 1:" in captured.err

@@ -1,0 +1,81 @@
+* Varactor gate reference from IREF, with the wake-up precharge and hold paths
+.subckt vco_varbias GP GN VB VG PU FC HOLD VDDA VSS
+
+* local control gates
+XIPU PU VSS VSS VDDA VDDA PUB sky130_fd_sc_hd__inv_1
+XIFC FC VSS VSS VDDA VDDA FCB sky130_fd_sc_hd__inv_1
+XIHD HOLD VSS VSS VDDA VDDA HOLDB sky130_fd_sc_hd__inv_4
+
+* The buffer stays on for about 2 ns after HOLD falls, so that it takes up
+* the charge that the hold switches leave on VB as they open.
+XDH1 HOLD VSS VSS VDDA VDDA HOLDD1 sky130_fd_sc_hd__dlygate4sd3_1
+XDH2 HOLDD1 VSS VSS VDDA VDDA HOLDD sky130_fd_sc_hd__dlygate4sd3_1
+XNWK FC HOLD HOLDD VSS VSS VDDA VDDA WAKEB sky130_fd_sc_hd__nor3_1
+XIWK WAKEB VSS VSS VDDA VDDA WAKE sky130_fd_sc_hd__inv_1
+XIEN WAKE VSS VSS VDDA VDDA ENB sky130_fd_sc_hd__inv_4
+
+* reference current, turned by a PMOS mirror
+XMC CP VG VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ one IREF unit, 100 uA
+XMCE1 CS1 PUB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ power-down switch, 10 mV at 100 uA
+XMCE2 CS2 PUB VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCP1 CP CP CS1 VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=26 ps=26  $ 5 uA/um keeps VSD(sat) under 0.2 V
+XMCP2 REF CP CS2 VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=2.9 pd=26 ps=26
+
+* Two nfet_01v8 diodes in weak inversion put REF near 1.24 V at tt and
+* 1.35 V at ss_cold. At 0.5 uA/um the stack moves only 7 mV for a 10%
+* change of current, so the error of VG after its fast charge hardly shows.
+XMD1 REF REF MID VSS sky130_fd_pr__nfet_01v8 W=200 L=0.15 nf=20 ad=29 as=29 pd=250 ps=250  $ short, so that 100 uA charges REF within a few ns of VG
+XMD2 MID MID VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=0.15 nf=20 ad=29 as=29 pd=250 ps=250
+
+* reference filter, corner near 60 kHz at tt
+XRF REF VB VSS sky130_fd_pr__res_high_po W=0.35 L=400  $ 0.35 Mohm
+XCF1 VB VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1  $ 7.2 pF in four plates, also the buffer's load
+XCF2 VB VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1
+XCF3 VB VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1
+XCF4 VB VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 mult=1
+XMVBPD VB PUB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ empties the filter in power-down
+
+* wake-up buffer: unity-gain OTA from REF to DRIVE, on while FC or HOLD is high
+XMT TAIL WAKE TD VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=11.6 pd=100 ps=100  $ enable, 20 mV at 4 mA
+XMTC TD VG VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=12 ad=7 as=7 pd=60 ps=60  $ about 4 mA; short, so that little gate charge moves on VG
+XM1 PM REF TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=14.5 pd=130 ps=130  $ low-threshold and small: the tail keeps its VDS at ss_cold, and REF sees 0.13 pF
+XM2 DRIVE DRIVE TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=100 L=0.15 nf=20 ad=14.5 as=14.5 pd=130 ps=130
+XMBE1 BS1 ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=80 ad=58 as=58 pd=516 ps=516  $ blocks the low-threshold mirror's leakage when idle
+XMBE2 BS2 ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=80 ad=58 as=58 pd=516 ps=516
+XMP3 PM PM BS1 VDDA sky130_fd_pr__pfet_01v8_lvt W=800 L=0.5 nf=80 ad=116 as=116 pd=1000 ps=1000  $ 0.3 V of VSD(sat) at 2 mA
+XMP4 DRIVE PM BS2 VDDA sky130_fd_pr__pfet_01v8_lvt W=800 L=0.5 nf=80 ad=116 as=116 pd=1000 ps=1000
+XMDPD DRIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks DRIVE at VSS when idle
+XMPM PM WAKE VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9  $ shuts the mirror at once, or its sources spill into DRIVE
+
+* The buffer drives VB directly and the gates through about 300 ohm while FC
+* is high. The two gate paths meet at DRIVE and load the tank differentially,
+* which holds the oscillation back until FC falls at tt and ff_hot. At ss the
+* reference is not up before then anyway.
+XMWN DRIVE WAKE VB VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long: it leaks into VB while DRIVE is parked
+XMWP DRIVE WAKEB VB VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=5.8 pd=50 ps=50  $ 60 ohm, carries the gates' hold current
+
+* Half-size dummies take back the channel charge that each PMOS switch
+* leaves on VB and on the gates when it opens (about 7 mV on VB without).
+XMWD VB WAKE VB VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=25.8 ps=25.8
+XMFPN DRIVE FC GP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFPP DRIVE FCB GP VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=25.8 ps=25.8
+XMFNN DRIVE FC GN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFNP DRIVE FCB GN VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=25.8 ps=25.8
+
+* Hold through about 1.6 kohm from FC's fall to READY (17 ns with the gate
+* capacitance). The switch sits on the VB side, so it sees only a part of
+* the gate swing. Even so its resistance follows that swing, and it holds
+* the gates about 20 mV below VB while HOLD is high.
+XMHPN VB HOLD HPP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHPP VB HOLDB HPP VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=5.8 pd=50 ps=50  $ 400 ohm at VB
+XRHP HPP GP VSS sky130_fd_pr__res_high_po W=0.69 L=2
+XMHDP GP HOLD GP VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=25.8 ps=25.8
+XMHNN VB HOLD HPN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHNP VB HOLDB HPN VDDA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=5.8 pd=50 ps=50  $ 400 ohm at VB
+XRHN HPN GN VSS sky130_fd_pr__res_high_po W=0.69 L=2
+XMHDN GN HOLD GN VDDA sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=25.8 ps=25.8
+
+* gate resistors: 0.5 Mohm leaves 2.9 nV/rtHz on 10 pF at 1 MHz
+XRGP GP VB VSS sky130_fd_pr__res_high_po W=0.35 L=560
+XRGN GN VB VSS sky130_fd_pr__res_high_po W=0.35 L=560
+.ends vco_varbias
