@@ -13,6 +13,8 @@ all: seq
 
 include mk/seq.mk
 include mk/gmid.mk
+include mk/crossings.mk
+include mk/longrun.mk
 
 # Python environment for the measurement code, the model and the tests
 venv: $(VENV)/.installed
