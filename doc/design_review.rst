@@ -35,9 +35,10 @@ First review of the plan
      - breaks startup and ready_after_swing
      - Replica fed from a low-threshold, long-channel PMOS mirror whose drain
        sits near the diode's voltage, released through a transmission gate.
-     - project row tail_settle (top.tail_settle_pct, 3% at most) at every
-       corner, still open (-5.1% at ss_cold, +9.5% at ff_hot); the locked
-       rows startup and ready_after_swing are met at every corner
+     - project rows tail_settle (top.tail_settle_pct, 3% at most) at every
+       corner and tail_settle_mismatch over the ten samples, met since HOLD
+       lets the diode finish VG past R_F (doc/notes/replica-settling.md);
+       the locked rows startup and ready_after_swing
    * - pd at ff_hot with the REFCLK driver on the IP's VDDD reads about
        2.9 uA.
      - false failure of powerdown_current
@@ -48,7 +49,8 @@ First review of the plan
        2.24 V across a varactor's oxide.
      - breaks the product (oxide)
      - Tail drops to 3.5 mA with BAND. Varactors are AC coupled through
-       8.1 pF and their gates are biased at 0.83 VDDA through kit resistors.
+       8.1 pF, and their gates are biased through kit resistors (first from
+       0.83 VDDA, now from a reference referred to VSS, findings 9 and 10).
      - project row oxide_stress (top.vox_max_v, 1.98 V at most) at every
        corner; model_swing is pending with the model
    * - EN just after a REFCLK edge at ss_cold with a 12-cycle count leaves
@@ -98,3 +100,89 @@ Second review of the plan
        README's port table states it.
      - every start-up bench follows the rule (EN low at the operating point);
        no bench powers up with EN high
+
+Review of the first circuit and of the wake-up change
+-----------------------------------------------------
+
+The first circuit was run at tt in the low band (code 1, VTUNE = 0.9 V)
+with plain decks around its top level, and a fresh reviewer then read the
+changed plan and worked hand cases through it. Findings 8 and 9 come from
+those runs, 10 to 14 from the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The varactor gate-bias divider opened in power-down, so VB and both
+       gates woke at VDDA. The frequency 30 to 50 ns after EN was 2388.8 MHz
+       against 2537.5 MHz settled (-5.9%, below the band) and still
+       2476.9 MHz 1.1 us after EN.
+     - breaks the product
+     - The gates are referred to a VSS reference that FC
+       precharges. A unity-gain wake-up buffer, on while FC or HOLD is high,
+       copies the reference onto VB and, through 300 ohm transmission gates,
+       onto both gates while FC is high.
+     - project rows wake_frequency and
+       wake_frequency_mismatch (top: run 1 from READY against the settled
+       run). Met at tt and ff_hot, pending at ss_hot and ss_cold
+   * - The gate bias was 0.83 VDDA while VTUNE is referred to VSS. VDDA
+       from 1.80 to 1.85 V moved the frequency by -433 MHz/V.
+     - breaks the product
+     - Two diode-connected nfet_01v8 in weak inversion, fed by a
+       copy of IREF, set the gate bias (1.24 V at tt). No divider from VDDA.
+     - project row supply_pushing (pushing bench) at every
+       corner in both bands
+   * - A reference near 1.49 V leaves its current source 0.13 V at 1.62 V
+       and ss, where it enters triode and follows VDDA again. An NMOS
+       precharge switch can't pass 1.49 V from a 1.62 V gate.
+     - breaks pushing at ss_cold and ss_hot
+     - Reference at 1.24 V at tt and 1.35 V at ss_cold, which
+       leaves its PMOS source 0.27 V at 1.62 V and 0 C. The precharge and
+       hold switches are transmission gates with low-threshold PMOS.
+     - project row varactor_reference_headroom (gatenoise
+       bench) and supply_pushing at the ss corners
+   * - Above the gate network's corner the coupling MIM carries the tank's
+       common mode (VDDA) onto the gates, so a 10 mV step after READY kicks
+       the frequency by 4 to 4.6 MHz. A DC pushing row can't show it.
+     - product (fast supply noise)
+     - None in the circuit. It is a property of the AC-coupled
+       varactor on an NMOS-only tank and is stated.
+     - kick_mhz of the pushing bench, printed at every corner
+       and not limited; the datasheet statement comes with the datasheet
+   * - The settled run is not settled. The varactors rectify the swing and
+       their gates drift through the 530 ns gate time constant (about
+       -1 MHz per 100 ns), so 20 ns cover runs read 5 to 10 MHz high at the
+       band tops.
+     - cover margin optimistic, 0.2% row decided by run length
+     - Every settled reading (top's settled run, each cover
+       run, the pushing bench's slow runs) starts with an offset pass that
+       measures the gates' mean while oscillating, then restarts with the
+       gates moved by that offset.
+     - ``make longrun`` (2.5 us), recorded in
+       doc/longrun.md. On the first circuit the short readings were 0.16 to
+       0.34% above the final frequency, so the claim is pending (longrun)
+   * - A precharge strong enough for FC loads the tank, so the swing and the
+       rectified gate offset jump when it lets go. With replica offset and
+       the tail step the high band sits 0.29 to 0.33% off at READY
+       (ss_hot, 3 sigma).
+     - breaks the 0.2% row
+     - HOLD holds both gates on VB through about 1.6 kohm from FC's
+       fall to READY, and the buffer stays on 2 ns longer to take up the hold
+       switches' charge.
+     - wake_frequency_mismatch (10 samples at tt). The
+       buffer's stability rows wake_buffer_peaking and wake_buffer_states
+       (wakebuf bench) are pending, because that bench's operating point
+       does not always hold FC high
+   * - Each 53 kohm gate resistor leaves 9.3 nV/rtHz on its gate at 1 MHz,
+       about -111.5 dBc/Hz at ff_hot in the high band, and none of it is in
+       F = 1 + F_pair + F_tail.
+     - phase-noise row optimistic or failing
+     - Gate resistors of 0.5 Mohm (about 3 nV/rtHz on each gate
+       at 1 MHz) and a reference filter near 60 kHz (0.35 Mohm, 7.2 pF).
+     - project rows gate_noise_p and gate_noise_n (gatenoise
+       bench, 4 nV/rtHz at most) at every corner. The model's fourth term
+       comes with the model

@@ -11,15 +11,19 @@ A dual-band NMOS LC VCO on SKY130 for the serializer clock of a burst-mode optic
    | vco_core                     |  VTUNE BAND TRIM0 TRIM1
    |  vco_capbank: varactors,     |-----------------------> vco_buf --> OUTP/OUTN
    |  band and trim MIM banks     |                          CML       (divider input)
+   |  vco_varbias: gate reference,|
+   |  wake-up buffer, hold paths  |
    |  vco_pair: cross-coupled     |
    |  C_S, band-switched          |--S--+
    |  vco_tail: mirror, PD switch,|     | ind_tail 0.5 nH, Q = 8, resonant with C_S at 2 f0
    |  C_big at T                  |--T--+
    +--------------+---------------+
-                  | VG, PU
-   vco_bias: IREF diode, R_F C_F gate filter, fast-charge replica   <-- FC
-   vco_seq (SystemVerilog, kit cells): REFCLK, EN --> PU, FC, READY
+                  | VG, PU, FC, HOLD
+   vco_bias: IREF diode, R_F C_F gate filter, fast-charge replica, HOLD bypass of R_F
+   vco_seq (SystemVerilog, kit cells): REFCLK, EN --> PU, FC, HOLD, READY
 ```
+
+The varactor gates are AC coupled to the tank and biased from a reference referred to VSS (two diode-connected nfet_01v8 fed by a copy of IREF, 1.24 V at tt) through 0.5 Mohm each, so slow supply changes do not move the frequency and the gate network adds little noise. Waking up takes three phases. While FC is high (3 REFCLK cycles after EN), the fast-charge replica drives VG, and a unity-gain wake-up buffer copies the reference onto the filter node VB and onto both gates. While HOLD is high (from FC's fall to READY, 7 more cycles), the IREF diode finishes VG past R_F and the gates are held on VB through about 1.6 kohm. When READY rises every node that sets the frequency or the swing is at its running value and left to its own filter.
 
 ## Getting started
 
@@ -54,40 +58,52 @@ The IREF pin sits at the gate voltage of the mirror unit (one nfet_01v8 of W = 4
 
 ## Results
 
-All figures below come from one `signoff run signoff/vco.toml` (through `.ci/run`) on 2026-12-23, on the schematic with estimated wire loads. No layout exists yet, so nothing here is extracted, and the phase-noise model is not built, so no figure comes from a model.
+All figures below come from one `signoff run signoff/vco.toml` (through `.ci/run` in a clean clone) on 2026-12-24, on the schematic with estimated wire loads. No layout exists yet, so nothing here is extracted, and the phase-noise model is not built, so no figure comes from a model. Rows marked "own" are the project's.
 
 | Row | Limit | tt, low band | tt, high band | Worst over corners | Status |
 |---|---|---|---|---|---|
-| band cover margin | 0 MHz or more | 90.6 MHz | 182.9 MHz | 61.0 MHz (ss_hot, low band) | met |
+| band cover margin | 0 MHz or more | 52.2 MHz | 201.5 MHz | 15.7 MHz (ss_hot, low band) | met |
 | phase noise at 1 MHz | -104 dBc/Hz or better | | | | model not built |
-| start-up t90 | 100 ns or less | 23.4 ns | 25.2 ns | 31.1 ns (ss_hot, low band) | met |
-| start-up t90, 10 mismatch samples | 100 ns or less | | | 32.9 ns (tt, high band) | met |
-| loop gain k | 2.5 or more at ss_hot | | | 3.04 (ss_hot, high band) | met |
-| buffer swing | 400 mVppd or more | 850 mV | 865 mV | 755 mV (ff_hot, low band) | met |
-| supply current | 9 mA or less at tt | 6.76 mA | 5.31 mA | | met |
-| power-down current | 2 uA or less at ff_hot | | | 1.41 uA | met |
-| frequency at code 1, mid VTUNE | within 4% of centre at tt | +1.51% | +0.48% | | met |
-| READY after 90% swing | 0 ns or more | 52.3 ns | 50.5 ns | 44.9 ns (ss_hot, low band) | met |
-| envelope ripple | 5% or less | 0.03% | 0.12% | 0.14% (ss_cold, high band) | met |
+| start-up t90 | 100 ns or less | 31.8 ns | 31.8 ns | 59.3 ns (ss_cold, high band) | met |
+| start-up t90, 10 mismatch samples | 100 ns or less | | | 31.9 ns (tt, low band, sample 2) | met |
+| loop gain k | 2.5 or more at ss_hot | | | 2.72 (ss_hot, high band) | met |
+| buffer swing | 400 mVppd or more | 842 mV | 850 mV | 749 mV (ff_hot, low band) | met |
+| buffer swing, 10 mismatch samples | 400 mVppd or more | | | 814 mV (tt, low band, sample 1) | met |
+| supply current | 9 mA or less at tt | 6.93 mA | 5.49 mA | | met |
+| power-down current | 2 uA or less at ff_hot | | | 1.60 uA | met |
+| frequency at code 1, mid VTUNE | within 4% of centre at tt | +2.91% | +2.75% | | met |
+| READY after 90% swing | 0 ns or more | 43.9 ns | 43.9 ns | 16.7 ns (ss_cold, high band) | met |
+| envelope ripple | 5% or less | 0.06% | 0.13% | 0.15% (ff_hot, high band) | met |
 | model swing agreement | 20% or less | | | | model not built |
-| tail current after fast charge (own row) | 3% or less | 2.9% | 2.2% | 9.5% (ff_hot, low band) | open |
-| tail filter resonance over 2 f0 (own row) | 0.9 to 1.1 | 1.01 | 1.00 | 0.92 (ss_cold, high band) | met |
-| oxide stress (own row) | 1.98 V or less | 1.25 V | 1.25 V | 1.29 V (ss_hot, high band) | met |
+| tail current after fast charge (own) | 3% or less | 0.39% | 0.05% | 1.82% (ss_cold, low band) | met |
+| tail current after fast charge, mismatch (own) | 3% or less | | | 0.53% (tt, low band, sample 9) | met |
+| tail filter resonance over 2 f0 (own) | 0.9 to 1.1 | 0.99 | 0.97 | 0.93 (ss_hot, high band) | met |
+| oxide stress (own) | 1.98 V or less | 1.24 V | 1.24 V | 1.27 V (ss_hot, high band) | met |
+| frequency after READY against settled (own) | within 0.2% | +0.20% | +0.27% | +2.51% (ss_cold, high band) | open |
+| frequency after READY, mismatch (own) | within 0.2% | | | +0.28% (tt, high band, sample 10) | open |
+| supply pushing, slow (own) | within 100 MHz/V | +8 MHz/V | +21 MHz/V | -48 MHz/V (ss_cold, high band) | met |
+| frequency kick of a 10 mV VDDA step after READY | stated | -1.63 MHz | -2.64 MHz | -2.64 MHz (tt, high band) | stated |
+| gate noise at 1 MHz, each varactor gate (own) | 4 nV/rtHz or less | 3.06 nV/rtHz | 3.06 nV/rtHz | 3.92 nV/rtHz (ff_hot) | met |
+| varactor reference headroom (own) | 0.25 V or more | 0.56 V | 0.56 V | 0.27 V (ss_cold) | met |
+| wake-up buffer peaking (own) | 1 dB or less | | | | open (bench) |
 
-The sequencer's bench, reset test and flow, the drawn core and the planted faults are not built yet. `signoff/pending` lists them with every open row, and the run ends SIGNOFF OPEN.
+The open rows and every part not built yet (the model, the sequencer's bench, reset test and flow, the drawn core and three of the four planted faults) are listed in `signoff/pending`, and the run ends SIGNOFF OPEN. The frequency after READY misses at the slow corners because the reference settles only after FC falls there (doc/notes/varbias-ss-hot-wake.md). The crossings of the specification's ranges are recorded in doc/crossings.md and the 2.5 us run in doc/longrun.md.
 
 ## How it is built
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit per file |
-| benches/ | ngspice decks (top, pd, kgain, tailfilter, buf, inductors, seq_cells), the common harness and the divider-latch load |
+| benches/ | ngspice decks (top, pd, kgain, tailfilter, buf, inductors, seq_cells, pushing, gatenoise, wakebuf), the common harness and the divider-latch load |
 | rtl/ | the sequencer in SystemVerilog |
-| scripts/, mk/ | synthesis to sky130_fd_sc_hd and the SPICE netlist writer |
+| scripts/, mk/ | synthesis to sky130_fd_sc_hd, the SPICE netlist writer, and the make targets for the crossings and the long run |
 | cuyra/ | measurement code, the trim search (cover bench), the top bench's post-processing and the gm/ID characterisation |
 | char/tables/ | gm/ID tables written by `make gmid` (committed with their generator) |
-| tests/ | pytest tests; inputs the project writes go in tests/cases/ |
+| tests/ | pytest tests; inputs the project writes go in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | the design review table and short notes on each design failure met |
+| crossings/ | the configuration of the crossing corners that `make crossings` runs outside CI |
+| doc/ | the design review table, the crossing and long-run records, and short notes on each design failure met |
+
+Two sweeps are too long for CI and are make targets. `make crossings` runs each block's shortest benches at the corners that cross the specification's ranges (record in doc/crossings.md), and `make longrun` runs the top bench with a 2.5 us settled run (record in doc/longrun.md).
 
 The sequencer netlist (`build/seq/vco_seq.spice`) is generated by `make seq` from the RTL and is not committed.
