@@ -15,6 +15,7 @@ include mk/seq.mk
 include mk/gmid.mk
 include mk/crossings.mk
 include mk/longrun.mk
+include mk/layout.mk
 
 # Python environment for the measurement code, the model and the tests
 venv: $(VENV)/.installed
@@ -24,15 +25,16 @@ $(VENV)/.installed: requirements.txt
 	touch $@
 
 # the VCO at typical, both bands
-typical: venv seq
+typical: venv seq layout
 	signoff sim signoff/vco.toml top --corner tt --samples 0
 
 # unit tests, then the whole sign-off run and the open items
-test: venv seq
+test: venv seq layout
 	$(VENV_PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
-signoff: venv seq
+signoff: venv seq layout
+	signoff run signoff/vco_core.toml
 	signoff run signoff/vco.toml
 	@$(MAKE) --no-print-directory pending
 

@@ -1,0 +1,169 @@
+"""Layout of core_bank, the switched MIM units of the tank: writes build/bank/core_bank.gds."""
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from parts import SD, drop, kit_cell, label, mim, mos, rect, res_hpo, via  # noqa: E402
+
+GAP = 1.0                # between the two halves of a switch, on the centre line
+LEVEL = 5.1              # pitch of the switch levels
+RES = [7.5] * 4          # 30 um bias resistors, folded to the height of a trim cap
+RES_X = 4.4              # width of a folded resistor
+BUS = 0.4                # width of a met3 control bus
+ROW_Y = 3.0              # kit cell row, above the bottom pins
+BAR = (18.5, 22.5)       # TANKP and TANKN straps, x from the centre line
+
+# base y, cap side, levels, fingers a half row, gate net, bias net
+UNITS = [
+    (8.0, 12.0, 1, 9, "TRIM1", "TRIM1B"),     # XMT1B: 2 x 9 fingers
+    (22.0, 12.0, 1, 9, "TRIM1", "TRIM1B"),    # XMT1A
+    (36.0, 12.0, 1, 9, "TRIM0", "TRIM0B"),    # XMT0
+    (50.0, 26.7, 4, 15, "BANDB", "BANDON"),   # XMBS: 4 x 2 x 15 fingers
+]
+LANDING = 15.4          # strap beyond the band unit, for via4 from the tank's met5
+
+# kit cells in one row with a tap cell at each end, flipped so that VGND faces
+# the switches. The taps between the inverters spread the pins far enough apart
+# for a met3 bus on each.
+ROW = ["tap", "XIB1", "tap", "XIB2", "tap", "XIT0", "tap", "XIT1", "tap"]
+INVERTERS = {"XIB1": ("BAND", "BANDB"), "XIB2": ("BANDB", "BANDON"),
+             "XIT0": ("TRIM0", "TRIM0B"), "XIT1": ("TRIM1", "TRIM1B")}
+PINS = {"VDDA": -7.0, "BAND": -3.5, "TRIM0": 0.0, "TRIM1": 2.5, "VSS": 6.0}
+
+
+def unit(cell, yb, cap, levels, fingers, gate, bias, bus):
+    """One switched unit, mirror-symmetric about x = 0. Returns the top y of
+    its gate and bias connections and the y of its highest body strip."""
+    half = fingers * 0.15 + (fingers + 1) * SD
+    xs = GAP / 2 + half
+    ys = yb + 2.6
+
+    # switch levels, each two rows of odd finger count, so that the mirror
+    # image of every BXP stripe is a BXN stripe. Odd levels swap which plate
+    # takes the lower met2 line.
+    top = {}
+    for k in range(levels):
+        y0 = ys + k * LEVEL
+        first, second = ("P", "N") if k % 2 == 0 else ("N", "P")
+        sds = [first, second] * ((fingers + 1) // 2)
+        lines, _, tap = mos(cell, -xs, y0, "n", 2.0, 0.15, [gate] * fingers, sds)
+        mos(cell, GAP / 2, y0, "n", 2.0, 0.15, [gate] * fingers, sds)
+        for a, b in lines.values():
+            rect(cell, "met2", -GAP / 2, a, GAP / 2, b)
+        rect(cell, "met1", -GAP / 2, tap - 0.145, GAP / 2, tap + 0.145)
+
+        # P line out to the left plate, N line to the right one
+        for net, side in (("P", -1), ("N", 1)):
+            a, b = lines[net]
+            rect(cell, "met2", side * xs, a, side * (xs + 0.7), b)
+            via(cell, "met2", "met3", side * (xs + 0.2), a - 0.04, side * (xs + 0.7), b + 0.04)
+            top[net] = b
+
+        a, b = lines[gate]
+        via(cell, "met2", "met3", bus[gate] - BUS / 2, a - 0.04, bus[gate] + BUS / 2, b + 0.04)
+    plate_top = max(top.values()) + 0.3
+
+    # bias resistors, outer end on the plate and inner end on the bias route
+    for side in (-1, 1):
+        x0 = -(xs + 1.0 + RES_X) if side < 0 else xs + 1.0
+        first, last, _ = res_hpo(cell, x0, yb, 0.35, RES)
+        outer, inner = (first, last) if side < 0 else (last, first)
+        via(cell, "met1", "met3", outer[0] - 0.2, outer[1] - 0.5, outer[0] + 0.2, outer[1] + 0.5)
+        via(cell, "met1", "met2", inner[0] - 0.2, inner[1] - 0.2, inner[0] + 0.2, inner[1] + 0.2)
+    ry = yb + 1.08
+    rect(cell, "met2", -(xs + 1.375), ry - 0.2, xs + 1.375, ry + 0.2)
+    via(cell, "met2", "met3", bus[bias] - BUS / 2, ry - 0.2, bus[bias] + BUS / 2, ry + 0.2)
+
+    # capacitors, each bottom plate joined to its switch end by one met3 sheet
+    xc = xs + 6.9
+    for side in (-1, 1):
+        mim(cell, -(xc + cap) if side < 0 else xc, yb, cap, cap)
+        rect(cell, "met3", side * xc, yb + 0.3, side * (xs + 0.2), plate_top)
+    return {gate: lines[gate][1] + 0.04, bias: ry + 0.2}, tap
+
+
+def kit_row(lib, cell):
+    """Inverters with their taps; returns the bus x and start y of each net."""
+    tap, _, (tap_w, _) = kit_cell(lib, "sky130_fd_sc_hd__tapvpwrvgnd_1")
+    inv, _, (inv_w, _) = kit_cell(lib, "sky130_fd_sc_hd__inv_1")
+    width = ROW.count("tap") * tap_w + (len(ROW) - ROW.count("tap")) * inv_w
+    x = -width / 2
+    in_y, out_y = ROW_Y + 2.72 - 1.195, ROW_Y + 0.7   # A pin and upper Y pin, flipped
+    points, outputs = {}, {}
+    for name in ROW:
+        ref = tap if name == "tap" else inv
+        cell.add(gdstk.Reference(ref, (x, ROW_Y + 2.72), x_reflection=True))
+        if name != "tap":
+            in_net, out_net = INVERTERS[name]
+            drop(cell, x + 0.485, in_y, "li", "met1")
+            rect(cell, "met1", x - 0.23, in_y - 0.16, x + 0.485, in_y + 0.16)
+            drop(cell, x + 0.885, out_y, "li", "met1")
+            points[in_net] = (x - 0.23, in_y)
+            outputs[out_net] = (x + 0.885, out_y)
+        x += tap_w if name == "tap" else inv_w
+
+    # BANDB: XIB1's output meets XIB2's input in met1 inside the row
+    (lx, ly), (ax, ay) = outputs.pop("BANDB"), points["BANDB"]
+    rect(cell, "met1", lx - 0.15, ly - 0.15, ax + 0.15, ly + 0.15)
+    rect(cell, "met1", ax - 0.15, ly - 0.15, ax + 0.15, ay)
+    points.update(outputs)
+    for net, (px, py) in points.items():
+        via(cell, "met1", "met3", px - BUS / 2, py - 0.2, px + BUS / 2, py + 0.2)
+
+    # supplies: VPWR out to the left, VGND out to the right
+    vx, sx = PINS["VDDA"], PINS["VSS"]
+    rect(cell, "met1", vx - 0.6, ROW_Y - 0.24, -width / 2, ROW_Y + 0.24)
+    via(cell, "met1", "met3", vx - 0.5, ROW_Y - 0.24, vx + 0.5, ROW_Y + 0.24)
+    rect(cell, "met3", vx - 0.5, 2.0, vx + 0.5, ROW_Y)
+    rect(cell, "met1", width / 2, ROW_Y + 2.48, sx + 0.6, ROW_Y + 2.96)
+    via(cell, "met1", "met3", sx - 0.5, ROW_Y + 2.48, sx + 0.5, ROW_Y + 2.96)
+    rect(cell, "met3", sx - 0.5, 2.0, sx + 0.5, ROW_Y + 2.72)
+
+    # inputs down to their pins
+    for net in ("BAND", "TRIM0", "TRIM1"):
+        px, py = points[net]
+        rect(cell, "met3", px - BUS / 2, 2.0, px + BUS / 2, py)
+    return points
+
+
+def draw(lib):
+    cell = lib.new_cell("core_bank")
+    ports = {}
+
+    points = kit_row(lib, cell)
+    bus = {net: x for net, (x, _) in points.items()}
+
+    tops = {}
+    for yb, cap, levels, fingers, gate, bias in UNITS:
+        ends, body = unit(cell, yb, cap, levels, fingers, gate, bias, bus)
+        tops.update(ends)
+    for net, y1 in tops.items():
+        x, y0 = points[net]
+        rect(cell, "met3", x - BUS / 2, y0, x + BUS / 2, y1)
+
+    # VSS spine: met1 up the centre gap, taking every switch body strip
+    rect(cell, "met1", -0.2, ROW_Y + 2.5, 0.2, body + 0.145)
+
+    # tank straps, over every top plate of their side. They run on past the
+    # band unit, where the tank's met5 lands on them clear of the MIM contacts.
+    top = UNITS[-1][0] + UNITS[-1][1] + LANDING
+    for net, side in (("TANKP", -1), ("TANKN", 1)):
+        rect(cell, "met4", side * BAR[0], UNITS[0][0] + 1.0, side * BAR[1], top)
+        x0, x1 = sorted((side * BAR[0], side * BAR[1]))
+        ports[net] = ("met4", x0, top - 3.0, x1, top)
+
+    for net, x in PINS.items():
+        ports[net] = ("met3", x - 1.0, 0.0, x + 1.0, 2.0)
+    for net, (layer, x0, y0, x1, y1) in ports.items():
+        rect(cell, layer, x0, y0, x1, y1)
+        label(cell, layer, net, (x0 + x1) / 2, (y0 + y1) / 2)
+    return cell, ports
+
+
+if __name__ == "__main__":
+    lib = gdstk.Library()
+    draw(lib)
+    os.makedirs("build/bank", exist_ok=True)
+    lib.write_gds("build/bank/core_bank.gds")

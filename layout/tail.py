@@ -1,0 +1,190 @@
+"""Layout of core_tail, the tail mirror with C_big and the band switch of C_S: writes build/tail/core_tail.gds."""
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from parts import cuts, kit_cell, label, mim, mos, rect, res_hpo, via  # noqa: E402
+
+YB, YA = 3.0, 8.6      # lower and upper transistor rows
+YC = 13.0              # bottom edge of the capacitors
+TOP, RIGHT = 48.0, 156.1
+
+# XMS units among the 50 two-finger mirror units, the rest are XMB. Both counts
+# are odd, so unit 24 has no partner and the two centroids are 0.08 um apart.
+S_UNITS = {0, 4, 7, 11, 14, 18, 21, 24} | {49 - k for k in (0, 4, 7, 11, 14, 18, 21)}
+
+
+def strap(cell, x0, x1, y0, y1):
+    """met2 and met3 over a source/drain line, joined by via2."""
+    via(cell, "met2", "met3", x0, y0, x1, y1)
+
+
+def tie(cell, x0, x1, y0):
+    """via1 along the body strip of the row at y0, under a met2 line."""
+    cuts(cell, "via", x0, y0 - 0.65, x1, y0 - 0.36)
+    rect(cell, "met2", x0, y0 - 0.665, x1, y0 - 0.345)
+
+
+def pin(cell, ports, name, x0, y0, x1, y1):
+    rect(cell, "met3", x0, y0, x1, y1)
+    label(cell, "met3", name, (x0 + x1) / 2, (y0 + y1) / 2)
+    ports[name] = ("met3", x0, y0, x1, y1)
+
+
+def draw(lib):
+    cell = gdstk.Cell("core_tail")
+    lib.add(cell)
+    ports = {}
+
+    # capacitors: C_S under S, C_big under T
+    for x, y, size in ((0.5, 0.0, 29.4), (34.4, 5.0, 26.0), (63.9, 0.0, 30.0),
+                       (94.9, 0.0, 30.0), (125.9, 0.0, 30.0)):
+        mim(cell, x, YC + y, size, size)
+    rect(cell, "met3", 31.7, YC - 0.2, RIGHT, YC + 30.2)
+    rect(cell, "met3", 60.4, YC + 30.2, 64.1, YC + 31.2)  # capm.2b: no gap beside the taller XCSF
+    rect(cell, "met4", 29.7, YC + 5.2, 34.8, YC + 29.205)
+    rect(cell, "met4", 64.095, YC + 0.195, 155.705, YC + 29.805)
+
+    # S and T pins
+    rect(cell, "met4", 46.0, YC + 30.0, 58.0, TOP)
+    via(cell, "met3", "met4", 46.0, 45.4, 58.0, TOP)
+    pin(cell, ports, "S", 46.0, 45.4, 58.0, TOP)
+    rect(cell, "met4", 66.0, YC + 29.0, 78.0, TOP)
+    via(cell, "met3", "met4", 66.0, 45.4, 78.0, TOP)
+    pin(cell, ports, "T", 66.0, 45.4, 78.0, TOP)
+
+    # XMSB, two rows of 60 fingers right under C_S
+    for y in (YB, YA):
+        lines, (x0, x1), _ = mos(cell, 0.5, y, "n", 2.0, 0.15, ["SBANDB"] * 60,
+                                 ["VSS", "SX"] * 30 + ["VSS"])
+        tie(cell, x0, x1, y)
+        strap(cell, x0, x1, y - 0.665, y + 0.8)
+        strap(cell, x0, x1, y + 1.2, y + 2.0)
+        g0, g1 = lines["SBANDB"]
+        rect(cell, "met2", x1, g0, 45.4, g1)
+        via(cell, "met1", "met2", 45.0, g0, 45.4, g1)
+    rect(cell, "met3", x1, YA - 0.665, 33.3, YA + 0.8)
+    rect(cell, "met3", 0.3, YA + 1.2, 30.1, YC)
+    for x in (1.0, 7.0, 13.0, 19.0, 25.0):
+        via(cell, "met3", "met4", x, YB + 1.2, x + 2.0, YB + 2.0)
+        via(cell, "met3", "met4", x, YA + 1.2, x + 2.0, YA + 2.0)
+        rect(cell, "met4", x, YB + 1.2, x + 2.0, YA + 2.0)
+
+    # VSS on the left: plane under XMSB, column up to the plate of XCSF
+    rect(cell, "met3", 0.0, 0.0, 33.3, YB + 0.8)
+    rect(cell, "met3", 31.3, 0.0, 33.3, YC)
+
+    # XRSB between the SX line of the lower XMSB row and BAND
+    sx_end, band_end, _ = res_hpo(cell, 35.0, YB, 0.35, [7.5] * 4)
+    rect(cell, "met2", x1, YB + 1.4, sx_end[0] + 0.16, YB + 1.8)
+    via(cell, "met1", "met2", sx_end[0] - 0.16, YB + 1.4, sx_end[0] + 0.16, YB + 1.8)
+    via(cell, "met1", "met2", band_end[0] - 0.16, YB + 0.2, band_end[0] + 0.16, YB + 0.6)
+    rect(cell, "met2", band_end[0] - 0.16, 1.5, band_end[0] + 0.16, YB + 0.6)
+
+    # XISB1 is the kit inverter, with a tap cell at each end of its row
+    xi, yi = 41.0, 0.5
+    tap, _, (tap_w, _) = kit_cell(lib, "sky130_fd_sc_hd__tapvpwrvgnd_1")
+    inv, inv_pins, (inv_w, _) = kit_cell(lib, "sky130_fd_sc_hd__inv_1")
+    for x, c in ((xi, tap), (xi + tap_w, inv), (xi + tap_w + inv_w, tap)):
+        cell.add(gdstk.Reference(c, (x, yi)))
+    ax0, ay0, ax1, ay1 = inv_pins["A"][0]
+    ax0, ax1, ay0, ay1 = ax0 + xi + tap_w, ax1 + xi + tap_w, ay0 + yi, ay1 + yi
+    cuts(cell, "mcon", ax0, ay0, ax1, ay1)
+    rect(cell, "met1", ax0 - 0.48, ay0 - 0.045, ax1, ay1 + 0.055)
+    via(cell, "met1", "met2", ax0 - 0.48, ay0 - 0.045, ax0 - 0.16, ay1 + 0.055)
+    yx0, _, yx1, _ = inv_pins["Y"][0]
+    yx0, yx1 = yx0 + xi + tap_w, yx1 + xi + tap_w
+    cuts(cell, "mcon", yx0, yi + 1.7, yx1, yi + 2.05)
+    rect(cell, "met1", yx0, yi + 1.6, yx1, yi + 2.3)
+    via(cell, "met1", "met2", yx0, yi + 1.6, yx1, yi + 1.93)
+    rect(cell, "met2", yx0, yi + 1.6, 45.4, yi + 1.93)
+
+    # inverter rails: VGND to the VSS column, VPWR down to the VDDA pin
+    rect(cell, "met1", 31.5, yi - 0.24, xi, yi + 0.24)
+    via(cell, "met1", "met3", 31.5, yi - 0.24, 33.1, yi + 0.24)
+    xr = xi + tap_w + inv_w
+    via(cell, "met1", "met3", xr, yi + 2.48, xr + tap_w, yi + 2.96)
+    rect(cell, "met3", 42.3, 0.0, 44.3, yi + 2.96)
+    pin(cell, ports, "VDDA", 42.3, 0.0, 44.3, 2.5)
+
+    # BAND to the inverter input and XRSB
+    rect(cell, "met2", 37.4, 1.5, ax0 - 0.16, 1.9)
+    via(cell, "met2", "met3", 37.4, 1.5, 38.8, 1.9)
+    pin(cell, ports, "BAND", 37.4, 0.0, 39.4, 2.5)
+
+    # SBANDB bus from the inverter to both XMSB rows and to XMSW
+    rect(cell, "met1", 45.0, yi + 1.6, 45.4, YA + 3.92)
+    via(cell, "met1", "met2", 45.0, yi + 1.6, 45.4, yi + 1.93)
+    via(cell, "met1", "met2", 45.0, YA + 3.6, 45.4, YA + 3.92)
+    rect(cell, "met2", 45.0, YA + 3.6, 95.1, YA + 3.92)
+
+    # XMB and XMS interleaved in one row, a dummy at each end
+    sds = ["VSS", "VSS"]
+    for k in range(50):
+        sds += ["Q" if k in S_UNITS else "P", "VSS"]
+    lines, (mx0, mx1), _ = mos(cell, 64.0, YB, "n", 2.0, 0.5, ["VSS"] + ["VG"] * 100 + ["VSS"],
+                               sds + ["VSS"])
+    tie(cell, mx0, mx1, YB)
+    strap(cell, mx0, mx1, YB - 0.665, YB + 0.4)
+    strap(cell, mx0, mx1, YB + 0.8, YB + 1.2)
+    strap(cell, mx0, mx1, YB + 1.6, YB + 2.0)
+    assert lines["Q"][1] <= YB + 1.2 and lines["P"][0] >= YB + 1.6
+
+    # VSS on the right: plane under the mirror, column up to the plate of XCB3
+    rect(cell, "met3", 63.6, 0.0, RIGHT, YB + 0.4)
+    rect(cell, "met3", 150.5, 0.0, RIGHT, YC)
+    pin(cell, ports, "VSS", 100.0, 0.0, 112.0, 2.5)
+
+    # VG from its pin to the mirror gates
+    g0, g1 = lines["VG"]
+    via(cell, "met1", "met3", 60.6, 0.0, 62.6, 2.5)
+    pin(cell, ports, "VG", 60.6, 0.0, 62.6, 2.5)
+    rect(cell, "met1", 61.4, 2.5, 61.8, g1)
+    via(cell, "met1", "met2", 61.4, g0, 61.8, g1)
+    rect(cell, "met2", 61.4, g0, mx0, g1)
+
+    # XMPD under XCB, drains up to the T plate on met4
+    lines, (px0, px1), _ = mos(cell, 64.0, YA, "n", 2.0, 0.15, ["PU"] * 60, ["P", "T"] * 30 + ["P"])
+    tie(cell, px0, px1, YA)
+    strap(cell, px0, px1, YA, YA + 0.8)
+    strap(cell, px0, px1, YA + 1.2, YA + 2.0)
+    via(cell, "met3", "met4", px0, YA + 1.2, px1, YA + 2.0)
+    rect(cell, "met4", px0, YA + 1.2, 93.7, YC + 0.4)
+    g0, g1 = lines["PU"]
+    via(cell, "met1", "met3", 56.5, 0.0, 58.5, 2.5)
+    pin(cell, ports, "PU", 56.5, 0.0, 58.5, 2.5)
+    rect(cell, "met1", 57.3, 2.5, 57.7, g1)
+    via(cell, "met1", "met2", 57.3, g0, 57.7, g1)
+    rect(cell, "met2", 57.3, g0, px0, g1)
+
+    # XMSW beside it; Q goes down to the mirror on met4
+    lines, (wx0, wx1), _ = mos(cell, 94.6, YA, "n", 2.0, 0.15, ["SBANDB"] * 20, ["P", "Q"] * 10 + ["P"])
+    tie(cell, wx0, wx1, YA)
+    strap(cell, wx0, wx1, YA, YA + 0.8)
+    strap(cell, wx0, wx1, YA + 1.2, YA + 2.0)
+    g0, g1 = lines["SBANDB"]
+    rect(cell, "met1", 94.7, g0, 95.1, YA + 3.92)
+    via(cell, "met1", "met2", 94.7, g0, 95.1, g1)
+    via(cell, "met1", "met2", 94.7, YA + 3.6, 95.1, YA + 3.92)
+    for x in (95.3, 97.6, 99.9, 102.2):
+        via(cell, "met3", "met4", x, YB + 0.8, x + 1.0, YB + 1.2)
+        via(cell, "met3", "met4", x, YA + 1.2, x + 1.0, YA + 2.0)
+        rect(cell, "met4", x, YB + 0.8, x + 1.0, YA + 2.0)
+
+    # P plane from XMPD and XMSW down to the mirror drains; it stops short of
+    # the met3 jumper that mos() draws past the mirror to tie the dummy gates
+    rect(cell, "met3", 64.0, YB + 1.6, mx1, YA + 0.8)
+
+    # bodies of the upper right row go to the VSS column under the P plane
+    rect(cell, "met2", px0, YA - 0.665, 152.0, YA - 0.345)
+    via(cell, "met2", "met3", 151.0, YA - 0.705, 152.0, YA - 0.305)
+    return cell, ports
+
+
+if __name__ == "__main__":
+    lib = gdstk.Library()
+    draw(lib)
+    os.makedirs("build/tail", exist_ok=True)
+    lib.write_gds("build/tail/core_tail.gds")
