@@ -22,19 +22,19 @@ option sparse
 op
 let fc_op_v = v(xdut.fc)
 let hold_op_v = v(xdut.hold)
-let ref_headroom_v = v(vdda) - v(xdut.xcore.xbank.xvb.ref)
+let ref_headroom_v = v(vdda) - v(xdut.xcore.xbank_xvb_ref)
 echo "fc_op_v = $&fc_op_v"
 echo "hold_op_v = $&hold_op_v"
 echo "ref_headroom_v = $&ref_headroom_v"
 
 * one frequency per run; .noise has no measure of its own
-noise v(xdut.xcore.xbank.gp) vvtune dec 1 1e6 1e6
+noise v(xdut.xcore.xbank_gp) vvtune dec 1 1e6 1e6
 let vn_gp_nv = onoise_spectrum*1e9
 echo "vn_gp_nv = $&vn_gp_nv"
-noise v(xdut.xcore.xbank.gn) vvtune dec 1 1e6 1e6
+noise v(xdut.xcore.xbank_gn) vvtune dec 1 1e6 1e6
 let vn_gn_nv = onoise_spectrum*1e9
 echo "vn_gn_nv = $&vn_gn_nv"
-noise v(xdut.xcore.xbank.vb) vvtune dec 1 1e6 1e6
+noise v(xdut.xcore.xbank_vb) vvtune dec 1 1e6 1e6
 let vn_ref_nv = onoise_spectrum*1e9
 echo "vn_ref_nv = $&vn_ref_nv"
 

@@ -2,6 +2,10 @@ Loop gain k = gm R_TK / 2, least over trim codes and tuning ends
 .include blocks/vco_top.spice
 .include benches/harness.spice
 .include benches/divider_load.spice
+* the pair's DC copy below takes the schematic of the pair and tail, which the
+* extracted core does not define
+.include blocks/vco_pair.spice
+.include blocks/vco_tail.spice
 
 * whole VCO held at its operating point: EN high, FC low
 .param code=0 vtune_end=0

@@ -32,10 +32,10 @@ VVTUNE vtune_cmd 0 0.9
 .ic v(xdut.xseq.x_25_.a_1108_47#)={vddd*seq_done} v(xdut.xseq.x_25_.a_1283_21#)={vddd*(1-seq_done)}
 
 * varactor gates, from an operating point or offset for the swing
-.ic v(xdut.xcore.xbank.gp)={gp_start} v(xdut.xcore.xbank.gn)={gn_start}
+.ic v(xdut.xcore.xbank_gp)={gp_start} v(xdut.xcore.xbank_gn)={gn_start}
 
 .save v(xdut.tankp) v(xdut.tankn) v(xdut.fc) v(xdut.hold) v(ready) v(vdda)
-.save v(xdut.xcore.xbank.gp) v(xdut.xcore.xbank.gn) v(xdut.xcore.xbank.vb)
+.save v(xdut.xcore.xbank_gp) v(xdut.xcore.xbank_gn) v(xdut.xcore.xbank_vb)
 
 .control
 * The varactor gates drift as they rectify the swing. The slow runs start
@@ -45,8 +45,8 @@ let cycles = 20
 
 * gates at power-down
 op
-let gp_pd = v(xdut.xcore.xbank.gp)
-let gn_pd = v(xdut.xcore.xbank.gn)
+let gp_pd = v(xdut.xcore.xbank_gp)
+let gn_pd = v(xdut.xcore.xbank_gn)
 alterparam gp_start=$&gp_pd
 alterparam gn_start=$&gn_pd
 reset
@@ -94,8 +94,8 @@ foreach step -0.025 0.025
   reset
   alter vsupa dc = $vsupply
   op
-  let gp_on = v(xdut.xcore.xbank.gp)
-  let gn_on = v(xdut.xcore.xbank.gn)
+  let gp_on = v(xdut.xcore.xbank_gp)
+  let gn_on = v(xdut.xcore.xbank_gn)
   alterparam gp_start=$&gp_on
   alterparam gn_start=$&gn_on
 
@@ -106,12 +106,12 @@ foreach step -0.025 0.025
   let vdiff = v(xdut.tankp) - v(xdut.tankn)
   meas tran offset_from when vdiff=0 rise=1 td=5n
   meas tran offset_to when vdiff=0 rise=13 td=5n
-  meas tran gp_osc avg v(xdut.xcore.xbank.gp) from=$&offset_from to=$&offset_to
-  meas tran gn_osc avg v(xdut.xcore.xbank.gn) from=$&offset_from to=$&offset_to
+  meas tran gp_osc avg v(xdut.xcore.xbank_gp) from=$&offset_from to=$&offset_to
+  meas tran gn_osc avg v(xdut.xcore.xbank_gn) from=$&offset_from to=$&offset_to
   * VB at t = 0 carries no gate current, so it is the bias the gates settle on
-  let vb_bias = v(xdut.xcore.xbank.vb)[0]
-  let gp_settled = v(xdut.xcore.xbank.gp)[0] + vb_bias - gp_osc
-  let gn_settled = v(xdut.xcore.xbank.gn)[0] + vb_bias - gn_osc
+  let vb_bias = v(xdut.xcore.xbank_vb)[0]
+  let gp_settled = v(xdut.xcore.xbank_gp)[0] + vb_bias - gp_osc
+  let gn_settled = v(xdut.xcore.xbank_gn)[0] + vb_bias - gn_osc
   alterparam gp_start=$&gp_settled
   alterparam gn_start=$&gn_settled
 

@@ -37,17 +37,17 @@ VVTUNE vtune_cmd 0 {vdd/2}
 * Run 1 takes them from the power-down operating point, so it starts as without them. The
 * settled run starts them offset by what the offset pass measured, so that their mean sits on
 * VB while oscillating and not 530 ns later.
-.ic v(xdut.xcore.xbank.gp)={gp_start} v(xdut.xcore.xbank.gn)={gn_start}
+.ic v(xdut.xcore.xbank_gp)={gp_start} v(xdut.xcore.xbank_gn)={gn_start}
 
 .save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(ready) v(xdut.fc) v(xdut.hold) v(xdut.s)
-.save v(xdut.xcore.xbank.gp) v(xdut.xcore.xbank.gn) v(xdut.xcore.xbank.vb) v(vtune) v(xdut.xbuf.s)
+.save v(xdut.xcore.xbank_gp) v(xdut.xcore.xbank_gn) v(xdut.xcore.xbank_vb) v(vtune) v(xdut.xbuf.s)
 .save i(vidda) i(viddd) i(viref) @l.xdut.xlt.l1[i]
 
 .control
 * gates at power-down
 op
-let gp_pd = v(xdut.xcore.xbank.gp)
-let gn_pd = v(xdut.xcore.xbank.gn)
+let gp_pd = v(xdut.xcore.xbank_gp)
+let gn_pd = v(xdut.xcore.xbank_gn)
 alterparam gp_start=$&gp_pd
 alterparam gn_start=$&gn_pd
 reset
@@ -64,8 +64,8 @@ alterparam en_start=1
 alterparam seq_done=1
 reset
 op
-let gp_on = v(xdut.xcore.xbank.gp)
-let gn_on = v(xdut.xcore.xbank.gn)
+let gp_on = v(xdut.xcore.xbank_gp)
+let gn_on = v(xdut.xcore.xbank_gn)
 alterparam gp_start=$&gp_on
 alterparam gn_start=$&gn_on
 reset
@@ -75,12 +75,12 @@ tran 5p 12n
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 meas tran offset_from when vdiff=0 rise=1 td=5n
 meas tran offset_to when vdiff=0 rise=13 td=5n
-meas tran gp_osc avg v(xdut.xcore.xbank.gp) from=$&offset_from to=$&offset_to
-meas tran gn_osc avg v(xdut.xcore.xbank.gn) from=$&offset_from to=$&offset_to
+meas tran gp_osc avg v(xdut.xcore.xbank_gp) from=$&offset_from to=$&offset_to
+meas tran gn_osc avg v(xdut.xcore.xbank_gn) from=$&offset_from to=$&offset_to
 * VB at t = 0 carries no gate current, so it is the bias the gates settle on
-let vb_bias = v(xdut.xcore.xbank.vb)[0]
-let gp_settled = v(xdut.xcore.xbank.gp)[0] + vb_bias - gp_osc
-let gn_settled = v(xdut.xcore.xbank.gn)[0] + vb_bias - gn_osc
+let vb_bias = v(xdut.xcore.xbank_vb)[0]
+let gp_settled = v(xdut.xcore.xbank_gp)[0] + vb_bias - gp_osc
+let gn_settled = v(xdut.xcore.xbank_gn)[0] + vb_bias - gn_osc
 alterparam gp_start=$&gp_settled
 alterparam gn_start=$&gn_settled
 reset
@@ -95,7 +95,7 @@ let voutd = v(outp) - v(outn)
 wrdata settled.txt vdiff voutd
 * the long run (make longrun) keeps the gates and VB as well
 if settled_stop > 1e-7
-  wrdata gates.txt v(xdut.xcore.xbank.gp) v(xdut.xcore.xbank.gn) v(xdut.xcore.xbank.vb)
+  wrdata gates.txt v(xdut.xcore.xbank_gp) v(xdut.xcore.xbank_gn) v(xdut.xcore.xbank_vb)
 end
 meas tran itail_final avg @l.xdut.xlt.l1[i] from=40n to=70n
 meas tran vppd pp voutd from=50n to=70n
@@ -109,15 +109,15 @@ let fosc = 40/(t_last - t_first)
 let fcentre_err_pct = 100*(fosc - fcentre)/fcentre
 
 * gates against the bias, over the cycles of the frequency reading
-meas tran gp_final avg v(xdut.xcore.xbank.gp) from=$&t_first to=$&t_last
-meas tran gn_final avg v(xdut.xcore.xbank.gn) from=$&t_first to=$&t_last
+meas tran gp_final avg v(xdut.xcore.xbank_gp) from=$&t_first to=$&t_last
+meas tran gn_final avg v(xdut.xcore.xbank_gn) from=$&t_first to=$&t_last
 let gp_error = abs(gp_final - tran2.vb_bias)
 let gn_error = abs(gn_final - tran2.vb_bias)
 compose gate_errors values $&gp_error $&gn_error
 let gate_offset_mv = 1000*vecmax(gate_errors)
 
-let vox_gp = v(xdut.xcore.xbank.gp) - v(vtune)
-let vox_gn = v(xdut.xcore.xbank.gn) - v(vtune)
+let vox_gp = v(xdut.xcore.xbank_gp) - v(vtune)
+let vox_gn = v(xdut.xcore.xbank_gn) - v(vtune)
 let vox_pair = v(xdut.tankp) - v(xdut.s)
 let vox_gd = v(xdut.tankn) - v(xdut.tankp)
 let vox_buf = v(xdut.tankp) - v(xdut.xbuf.s)

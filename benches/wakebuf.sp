@@ -24,7 +24,7 @@ VVTUNE vtune_cmd 0 {vdd/2}
 .nodeset v(xdut.xseq.fc_done)={vddd*hold_phase} v(xdut.xseq.ready_q)=0
 
 * small-signal current into the reference node
-IREFAC 0 xdut.xcore.xbank.xvb.ref dc 0 ac 10u
+IREFAC 0 xdut.xcore.xbank_xvb_ref dc 0 ac 10u
 
 .control
 option sparse
@@ -44,8 +44,8 @@ foreach phase 0 1
   end
 
   ac dec 40 1e6 10e9
-  let gain_vb = vdb(xdut.xcore.xbank.vb) - vdb(xdut.xcore.xbank.xvb.ref)
-  let gain_drive = vdb(xdut.xcore.xbank.xvb.drive) - vdb(xdut.xcore.xbank.xvb.ref)
+  let gain_vb = vdb(xdut.xcore.xbank_vb) - vdb(xdut.xcore.xbank_xvb_ref)
+  let gain_drive = vdb(xdut.xcore.xbank_xvb_drive) - vdb(xdut.xcore.xbank_xvb_ref)
   meas ac low_vb find gain_vb at=1e6
   meas ac low_drive find gain_drive at=1e6
   meas ac top_vb max gain_vb

@@ -7,8 +7,8 @@ XIB2 BANDB VSS VSS VDDA VDDA BANDON sky130_fd_sc_hd__inv_1
 XIT0 TRIM0 VSS VSS VDDA VDDA TRIM0B sky130_fd_sc_hd__inv_1
 XIT1 TRIM1 VSS VSS VDDA VDDA TRIM1B sky130_fd_sc_hd__inv_1
 
-* fixed tank capacitance: tops up the devices to the 1.3 pF the high band needs
-XCFIX TANKP TANKN sky130_fd_pr__cap_mim_m3_1 W=12.4 L=12.4 mult=1  $ 0.31 pF differential
+* No fixed tank capacitor: the drawn core's wiring adds about 0.32 pF
+* differential, which the 0.31 pF MIM here supplied before the layout.
 
 * band bank, on in the low band: 0.7 pF differential
 XCBP TANKP BXP sky130_fd_pr__cap_mim_m3_1 W=26.7 L=26.7 mult=1  $ 1.43 pF per side

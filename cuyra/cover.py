@@ -98,7 +98,7 @@ def deck_text(code, end, vdd, header, netlist, data_file, flops,
     vtune = vtune_for(end, vdd)
     trim1 = "{vddd}" if code & 2 else "0"
     trim0 = "{vddd}" if code & 1 else "0"
-    gates = ("xdut.xcore.xbank.gp", "xdut.xcore.xbank.gn")
+    gates = ("xdut.xcore.xbank_gp", "xdut.xcore.xbank_gn")
 
     lines = [f"cover: trim code {code}, VTUNE {end} ({vtune:.4f} V)"]
     lines += [f'.include "{path}"' for path in (header, netlist, top, harness, load)]
@@ -118,7 +118,7 @@ def deck_text(code, end, vdd, header, netlist, data_file, flops,
         ".param gp_start=0",
         ".param gn_start=0",
         f".ic v({gates[0]})={{gp_start}} v({gates[1]})={{gn_start}}",
-        f".save v(xdut.tankp) v(xdut.tankn) v({gates[0]}) v({gates[1]}) v(xdut.xcore.xbank.vb)",
+        f".save v(xdut.tankp) v(xdut.tankn) v({gates[0]}) v({gates[1]}) v(xdut.xcore.xbank_vb)",
         "",
         ".control",
         "set num_threads=1",
@@ -138,7 +138,7 @@ def deck_text(code, end, vdd, header, netlist, data_file, flops,
         f"meas tran offset_to when vdiff=0 rise={OFFSET_CYCLES + 1} td={OFFSET_FROM:g}",
         f"meas tran gp_osc avg v({gates[0]}) from=$&offset_from to=$&offset_to",
         f"meas tran gn_osc avg v({gates[1]}) from=$&offset_from to=$&offset_to",
-        "let vb_bias = v(xdut.xcore.xbank.vb)[0]",
+        "let vb_bias = v(xdut.xcore.xbank_vb)[0]",
         f"let gp_settled = v({gates[0]})[0] + vb_bias - gp_osc",
         f"let gn_settled = v({gates[1]})[0] + vb_bias - gn_osc",
         "alterparam gp_start=$&gp_settled",

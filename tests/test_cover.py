@@ -115,8 +115,8 @@ def test_deck_structure():
         position = lines.index(line, position) + 1
     assert lines.count("wrdata cover_c2_hi.txt vdiff") == 1
     assert "meas tran offset_to when vdiff=0 rise=9 td=4e-09" in lines
-    assert "let gp_settled = v(xdut.xcore.xbank.gp)[0] + vb_bias - gp_osc" in lines
-    assert ".ic v(xdut.xcore.xbank.gp)={gp_start} v(xdut.xcore.xbank.gn)={gn_start}" in lines
+    assert "let gp_settled = v(xdut.xcore.xbank_gp)[0] + vb_bias - gp_osc" in lines
+    assert ".ic v(xdut.xcore.xbank_gp)={gp_start} v(xdut.xcore.xbank_gn)={gn_start}" in lines
 
 
 def test_deck_sets_both_flops():
