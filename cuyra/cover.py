@@ -18,6 +18,7 @@ SEQUENCER = "build/seq/vco_seq.spice"
 
 BANDS = {0: (2400e6, 2600e6), 1: (3000e6, 3250e6)}
 CODES = (0, 1, 2, 3)
+NOMINAL = 1
 ENDS = ("lo", "hi")
 VTUNE_MARGIN = 0.2
 
@@ -246,13 +247,31 @@ def prepare(workdir, header, netlist, top, harness, load, sequencer):
 
 
 def search(workdir, band, vdd, header, netlist, top, harness, load, sequencer):
+    """Measure the codes from the nominal one towards the best margin.
+
+    Each trim unit lowers both ends of a code's range, so a code's margin
+    rises and then falls with the code, and the search stops at the first
+    code that does not improve on its neighbour.
+    """
     flops = prepare(workdir, header, netlist, top, harness, load, sequencer)
+    low, high = BANDS[band]
     freqs = {}
-    for code in CODES:
+
+    def margin(code):
         freqs[code] = tuple(run_point(workdir, code, end, vdd, header, netlist, flops,
                                       top, harness, load) for end in ENDS)
+        return band_margin({code: freqs[code]}, low, high)[0][code]
 
-    low, high = BANDS[band]
+    code = NOMINAL
+    best_margin = margin(code)
+    # the low band edge limits: go to lower frequencies (more trim units)
+    step = 1 if low - min(freqs[code]) < max(freqs[code]) - high else -1
+    while code + step in CODES:
+        next_margin = margin(code + step)
+        if next_margin <= best_margin:
+            break
+        code, best_margin = code + step, next_margin
+
     margins, best = band_margin(freqs, low, high)
     return freqs, margins, best
 
@@ -298,7 +317,7 @@ def main(argv=None):
         print(f"cover: {error}", file=sys.stderr)
         return 1
 
-    for code in CODES:
+    for code in sorted(freqs):
         for end, value in zip(ENDS, freqs[code]):
             print(f"f_{run_name(code, end)}_mhz = {value / 1e6:.2f}")
     print(f"best_code = {best}")

@@ -20,7 +20,7 @@ target = re.search(r"^wrdata (\\S+) vdiff$", deck, re.M)[1]
 code = 2 * ("{{vddd}}" in re.search(r"^VTRIM1 .*", deck, re.M)[0]) \\
     + ("{{vddd}}" in re.search(r"^VTRIM0 .*", deck, re.M)[0])
 vtune = float(re.search(r"^VVTUNE vtune_cmd 0 (\\S+)$", deck, re.M)[1])
-mhz = 2480 + 350 * (1 - (vtune - 0.2) / 1.4) - 50 * code
+mhz = 2480 + 350 * (1 - (vtune - 0.2) / 1.4) - 50 * code + float(os.environ.get("FAKE_SHIFT", 0))
 stop, amplitude = 20e-9, 0.5
 if mode == "hang":
     time.sleep(60)
@@ -168,10 +168,12 @@ def test_bench_prints_figures(bench, monkeypatch, capsys):
     assert cover.main(arguments) == 0
     out = capsys.readouterr().out
     values = figures(out)
-    assert len(out.splitlines()) == len(values) == 10
+    assert len(out.splitlines()) == len(values) == 8
 
-    # the fake runs higher at the low VTUNE end, so each code's ends come swapped
-    for code in cover.CODES:
+    # from code 1 the margin rises to code 3, so code 0 is never run; the fake
+    # runs higher at the low VTUNE end, so each code's ends come swapped
+    assert "f_c0_lo_mhz" not in values
+    for code in (1, 2, 3):
         assert values[f"f_c{code}_lo_mhz"] == pytest.approx(2830 - 50 * code, abs=0.5)
         assert values[f"f_c{code}_hi_mhz"] == pytest.approx(2480 - 50 * code, abs=0.5)
     assert values["best_code"] == 3
@@ -184,9 +186,24 @@ def test_bench_upper_band(bench, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_BAND", "1")
     assert cover.main(arguments) == 0
     values = figures(capsys.readouterr().out)
-    # code 0 comes closest: min(3000 - 2480, 2830 - 3250) = -420 MHz
+    # code 0 comes closest: min(3000 - 2480, 2830 - 3250) = -420 MHz; the
+    # search steps down from code 1 and stops there
+    assert set(values) == {"f_c0_lo_mhz", "f_c0_hi_mhz", "f_c1_lo_mhz", "f_c1_hi_mhz",
+                           "best_code", "margin_mhz"}
     assert values["best_code"] == 0
     assert values["margin_mhz"] == pytest.approx(-420, abs=0.5)
+
+
+def test_search_stops_past_the_best_code(bench, monkeypatch, capsys):
+    _, arguments = bench
+    monkeypatch.setenv("FAKE_MODE", "good")
+    monkeypatch.setenv("FAKE_SHIFT", "-55")
+    assert cover.main(arguments) == 0
+    values = figures(capsys.readouterr().out)
+    # margins 25, 75 and 25 MHz at codes 1, 2 and 3: code 3 is run and refused
+    assert values["best_code"] == 2
+    assert values["margin_mhz"] == pytest.approx(75, abs=0.5)
+    assert "f_c3_lo_mhz" in values and "f_c0_lo_mhz" not in values
 
 
 @pytest.mark.parametrize("mode", ["missing", "garbled", "few", "short", "flat", "error", "exit"])
