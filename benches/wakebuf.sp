@@ -20,8 +20,13 @@ VVTUNE vtune_cmd 0 {vdd/2}
 .nodeset v(xdut.xseq.x_25_.a_543_47#)={vddd*(1-hold_phase)} v(xdut.xseq.x_25_.a_761_289#)={vddd*hold_phase}
 .nodeset v(xdut.xseq.x_25_.a_1108_47#)={vddd*hold_phase} v(xdut.xseq.x_25_.a_1283_21#)={vddd*(1-hold_phase)}
 
-.nodeset v(xdut.fc)={vddd*(1-hold_phase)} v(xdut.hold)={vddd*hold_phase}
 .nodeset v(xdut.xseq.fc_done)={vddd*hold_phase} v(xdut.xseq.ready_q)=0
+
+* With REFCLK held the flops are latches with two stable states, and the
+* operating point does not always keep the one set above, so FC and HOLD are
+* also forced. A source wins over the sequencer's output buffer if they differ.
+VFCF xdut.fc 0 {vddd*(1-hold_phase)}
+VHOLDF xdut.hold 0 {vddd*hold_phase}
 
 * small-signal current into the reference node
 IREFAC 0 xdut.xcore.xbank_xvb_ref dc 0 ac 10u
