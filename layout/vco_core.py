@@ -1,4 +1,10 @@
-"""Layout of vco_core: writes build/gds/vco_core.gds."""
+"""Layout of vco_core: writes build/gds/vco_core.gds.
+
+The tank column (pair, varactors, coupling MIMs, switched bank) is mirror
+symmetric about x = 0, with the tail and the varactor bias under it. The
+kit's standard cells are placed as kit cells with tap cells at their row ends
+(layout/bank.py, tail.py and varbias.py), not redrawn.
+"""
 import os
 import sys
 
