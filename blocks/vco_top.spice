@@ -8,7 +8,8 @@ XBUF TANKP TANKN OUTP OUTN VG PU VDDA VSS vco_buf
 XBIAS IREF VG FC HOLD PU VDDA VSS vco_bias
 XSEQ REFCLK EN PU FC HOLD READY VDDD VSS vco_seq
 
-* wire load estimates, 0.1 fF/um of metal 3 to 5 over the routes of the floor plan
+* wire load estimates, 0.1 fF/um of metal 3 to 5 over the routes between the blocks
+* (the drawn core's own wiring comes with its extraction)
 CWTP TANKP VSS 12f
 CWTN TANKN VSS 12f
 CWS S VSS 8f

@@ -173,10 +173,9 @@ those runs, 10 to 14 from the reviewer.
      - HOLD holds both gates on VB through about 1.6 kohm from FC's
        fall to READY, and the buffer stays on 2 ns longer to take up the hold
        switches' charge.
-     - wake_frequency_mismatch (10 samples at tt). The
+     - wake_frequency_mismatch (10 samples at tt), and the
        buffer's stability rows wake_buffer_peaking and wake_buffer_states
-       (wakebuf bench) are pending, because that bench's operating point
-       does not always hold FC high
+       (wakebuf bench, with FC and HOLD forced in each phase)
    * - Each 53 kohm gate resistor leaves 9.3 nV/rtHz on its gate at 1 MHz,
        about -111.5 dBc/Hz at ff_hot in the high band, and none of it is in
        F = 1 + F_pair + F_tail.

@@ -91,6 +91,19 @@ LINE = 0.32    # a met2 line that takes a via on each side
 LSP = 0.2      # between met2 lines
 
 
+def tap(cell, x0, x1, y0, pch):
+    """Body tap strip (met1) under a row whose diffusion starts at y0: a
+    p-tap for n devices, an n-tap for p devices (the caller draws the nwell)."""
+    ty1 = y0 - 0.3
+    ty0 = ty1 - 0.41
+    rect(cell, "tap", x0, ty0, x1, ty1)
+    rect(cell, "nsdm" if pch else "psdm", x0 - 0.125, ty0 - 0.125, x1 + 0.125, ty1 + 0.125)
+    cuts(cell, "licon", x0, ty0, x1, ty1)
+    rect(cell, "li", x0, ty0 + 0.12, x1, ty1 - 0.12)
+    rect(cell, "met1", x0, ty0 + 0.06, x1, ty1 - 0.06)
+    cuts(cell, "mcon", x0, ty0 + 0.06, x1, ty1 - 0.06)
+
+
 def mos(cell, x0, y0, kind, w, l, gates, sds, body=True):
     """One row of fingers. kind: n, nlvt, p or plvt; w: finger width.
 
@@ -191,12 +204,7 @@ def mos(cell, x0, y0, kind, w, l, gates, sds, body=True):
     ty1 = y0 - 0.3
     ty0 = ty1 - 0.41
     if body:
-        rect(cell, "tap", x0, ty0, x1, ty1)
-        rect(cell, "nsdm" if pch else "psdm", x0 - 0.125, ty0 - 0.125, x1 + 0.125, ty1 + 0.125)
-        cuts(cell, "licon", x0, ty0, x1, ty1)
-        rect(cell, "li", x0, ty0 + 0.12, x1, ty1 - 0.12)
-        rect(cell, "met1", x0, ty0 + 0.06, x1, ty1 - 0.06)
-        cuts(cell, "mcon", x0, ty0 + 0.06, x1, ty1 - 0.06)
+        tap(cell, x0, x1, y0, pch)
     if pch:
         rect(cell, "nwell", x0 - 0.18 - 0.02, ty0 - 0.18 - 0.02, x1 + 0.2, by1 + 0.1)
     return lines, (x0, x1), (ty0 + ty1) / 2

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import cuts, kit_cell, label, mim, mos, rect, res_hpo, via
+from parts import cuts, kit_cell, label, mim, mos, rect, res_hpo, tap, via
 
 W = 122.0          # cell width
 CX = W / 2         # the GN half is the mirror image of the GP half about CX
@@ -74,18 +74,6 @@ def tie(cell, x, y, l, sds, net):
         if n == net:
             cx = x + 0.165 + j * (0.33 + l)
             rect(cell, "met1", cx - 0.13, y - 0.4, cx + 0.13, y + 0.1)
-
-
-def tap(cell, x0, x1, y, pch):
-    """Body tap strip as mos() draws it, for rows drawn in pieces."""
-    ty1 = y - 0.3
-    ty0 = ty1 - 0.41
-    rect(cell, "tap", x0, ty0, x1, ty1)
-    rect(cell, "nsdm" if pch else "psdm", x0 - 0.125, ty0 - 0.125, x1 + 0.125, ty1 + 0.125)
-    cuts(cell, "licon", x0, ty0, x1, ty1)
-    rect(cell, "li", x0, ty0 + 0.12, x1, ty1 - 0.12)
-    rect(cell, "met1", x0, ty0 + 0.06, x1, ty1 - 0.06)
-    cuts(cell, "mcon", x0, ty0 + 0.06, x1, ty1 - 0.06)
 
 
 def tap_to(cell, y, x_from, net, side=1):

@@ -30,11 +30,11 @@ The varactor gates are AC coupled to the tank and biased from a reference referr
 The project needs the `signoff` command (the sign-off tool installed on the design machines), ngspice, Yosys with read_slang, Python 3.11 and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the list of open items in `signoff/pending`.
 
 ```
-make typical   # builds the sequencer netlist, runs the whole VCO at tt in both bands
-make test      # unit tests, then signoff run on signoff/vco.toml and the open items
+make typical   # builds the sequencer netlist and the drawn core, runs the whole VCO at tt in both bands
+make test      # unit tests, then signoff run on signoff/vco_core.toml and signoff/vco.toml, and the open items
 ```
 
-Both commands set up what they need (a Python environment in `build/venv` from `requirements.txt`). CI runs `.ci/run`, which calls `make test`.
+Both commands set up what they need (a Python environment in `build/venv` from `requirements.txt`, the sequencer netlist, the core's GDS and its extracted netlist). CI runs `.ci/run`, which calls `make test`.
 
 ## Ports
 
@@ -58,49 +58,70 @@ The IREF pin sits at the gate voltage of the mirror unit (one nfet_01v8 of W = 4
 
 ## Results
 
-All figures below come from one `signoff run signoff/vco.toml` (through `.ci/run` in a clean clone) on 2026-12-24, on the schematic with estimated wire loads. No layout exists yet, so nothing here is extracted, and the phase-noise model is not built, so no figure comes from a model. Rows marked "own" are the project's.
+All figures below come from `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` through `.ci/run` in a clean clone on 2026-12-24 (CI_RUN). vco_core is simulated from its layout (Magic's extraction, capacitance only, fingers joined as described under Layout), and the other blocks (bias, buffer, sequencer, inductor models) from their schematics with the wire-load estimates of the routes between blocks in blocks/vco_top.spice. The phase-noise model is not built, so no figure comes from a model. Rows marked "own" are the project's.
 
 | Row | Limit | tt, low band | tt, high band | Worst over corners | Status |
 |---|---|---|---|---|---|
-| band cover margin | 0 MHz or more | 52.2 MHz | 201.5 MHz | 15.7 MHz (ss_hot, low band) | met |
+| band cover margin | 0 MHz or more | 32.7 MHz | 183.8 MHz | 32.7 MHz (tt, low band) | met |
 | phase noise at 1 MHz | -104 dBc/Hz or better | | | | model not built |
-| start-up t90 | 100 ns or less | 31.8 ns | 31.8 ns | 59.3 ns (ss_cold, high band) | met |
-| start-up t90, 10 mismatch samples | 100 ns or less | | | 31.9 ns (tt, low band, sample 2) | met |
-| loop gain k | 2.5 or more at ss_hot | | | 2.72 (ss_hot, high band) | met |
-| buffer swing | 400 mVppd or more | 842 mV | 850 mV | 749 mV (ff_hot, low band) | met |
-| buffer swing, 10 mismatch samples | 400 mVppd or more | | | 814 mV (tt, low band, sample 1) | met |
+| start-up t90 | 100 ns or less | 31.8 ns | 31.8 ns | 49.1 ns (ss_cold, high band) | met |
+| start-up t90, 10 mismatch samples | 100 ns or less | | | 31.9 ns (tt, high band, sample 8) | met |
+| loop gain k | 2.5 or more at ss_hot | | | 2.65 (ss_hot, high band) | met |
+| buffer swing | 400 mVppd or more | 835 mV | 838 mV | 742 mV (ff_hot, low band) | met |
+| buffer swing, 10 mismatch samples | 400 mVppd or more | | | 810 mV (tt, low band, sample 5) | met |
 | supply current | 9 mA or less at tt | 6.93 mA | 5.49 mA | | met |
 | power-down current | 2 uA or less at ff_hot | | | 1.60 uA | met |
-| frequency at code 1, mid VTUNE | within 4% of centre at tt | +2.91% | +2.75% | | met |
-| READY after 90% swing | 0 ns or more | 43.9 ns | 43.9 ns | 16.7 ns (ss_cold, high band) | met |
-| envelope ripple | 5% or less | 0.06% | 0.13% | 0.15% (ff_hot, high band) | met |
+| frequency at code 1, mid VTUNE | within 4% of centre at tt | +3.48% | +2.93% | | met |
+| READY after 90% swing | 0 ns or more | 43.9 ns | 43.9 ns | 26.9 ns (ss_cold, high band) | met |
+| envelope ripple | 5% or less | 0.04% | 0.15% | 0.15% (tt, high band) | met |
 | model swing agreement | 20% or less | | | | model not built |
-| tail current after fast charge (own) | 3% or less | 0.39% | 0.05% | 1.82% (ss_cold, low band) | met |
-| tail current after fast charge, mismatch (own) | 3% or less | | | 0.53% (tt, low band, sample 9) | met |
-| tail filter resonance over 2 f0 (own) | 0.9 to 1.1 | 0.99 | 0.97 | 0.93 (ss_hot, high band) | met |
-| oxide stress (own) | 1.98 V or less | 1.24 V | 1.24 V | 1.27 V (ss_hot, high band) | met |
-| frequency after READY against settled (own) | within 0.2% | +0.20% | +0.27% | +2.51% (ss_cold, high band) | open |
-| frequency after READY, mismatch (own) | within 0.2% | | | +0.28% (tt, high band, sample 10) | open |
-| supply pushing, slow (own) | within 100 MHz/V | +8 MHz/V | +21 MHz/V | -48 MHz/V (ss_cold, high band) | met |
-| frequency kick of a 10 mV VDDA step after READY | stated | -1.63 MHz | -2.64 MHz | -2.64 MHz (tt, high band) | stated |
-| gate noise at 1 MHz, each varactor gate (own) | 4 nV/rtHz or less | 3.06 nV/rtHz | 3.06 nV/rtHz | 3.92 nV/rtHz (ff_hot) | met |
+| EN to READY (own) | 100 ns or less | 75.7 ns | 75.7 ns | 76.0 ns (ss_cold, high band) | met |
+| tail current after fast charge (own) | 3% or less | 0.18% | 0.41% | 1.73% (ff_hot, high band) | met |
+| tail current after fast charge, mismatch (own) | 3% or less | | | 1.07% (tt, low band, sample 2) | met |
+| tail filter resonance over 2 f0 (own) | 0.9 to 1.1 | 1.01 | 1.01 | 0.96 (ss_hot, high band) to 1.05 (ff_hot, high band) | met |
+| the same, core and inductors alone (own, vco_core) | 0.9 to 1.1 | 1.01 | 1.02 | 0.98 (ss_hot, low band) to 1.05 (ff_hot, high band) | met |
+| oxide stress (own) | 1.98 V or less | 1.23 V | 1.23 V | 1.26 V (ss_hot, high band) | met |
+| frequency after READY against settled (own) | within 0.2% | +0.27% | +0.38% | +3.03% (ss_cold, high band) | open |
+| frequency after READY, mismatch (own) | within 0.2% | | | +0.40% (tt, high band, sample 4) | open |
+| supply pushing, slow (own) | within 100 MHz/V | +10 MHz/V | +24 MHz/V | -44 MHz/V (ss_cold, high band) | met |
+| frequency kick of a 10 mV VDDA step after READY | stated | -1.52 MHz | -2.43 MHz | -2.43 MHz (tt, high band) | stated |
+| gate noise at 1 MHz, each varactor gate (own) | 4 nV/rtHz or less | 2.83 nV/rtHz | 2.83 nV/rtHz | 3.60 nV/rtHz (ff_hot) | met |
 | varactor reference headroom (own) | 0.25 V or more | 0.56 V | 0.56 V | 0.27 V (ss_cold) | met |
-| wake-up buffer peaking (own) | 1 dB or less | | | | open (bench) |
+| wake-up buffer peaking (own) | 1 dB or less | WB_TT | WB_TT | WB_WORST | WB_STATUS |
 
-The open rows and every part not built yet (the model, the sequencer's bench, reset test and flow, the drawn core and three of the four planted faults) are listed in `signoff/pending`, and the run ends SIGNOFF OPEN. The frequency after READY misses at the slow corners because the reference settles only after FC falls there (doc/notes/varbias-ss-hot-wake.md). The crossings of the specification's ranges are recorded in doc/crossings.md and the 2.5 us run in doc/longrun.md.
+Drawing the core added about 0.32 pF across the tank and 0.3 pF on S, so the fixed tank MIM was removed and C_S made smaller (doc/notes/tank-wiring-capacitance.md). The frequency after READY misses at every corner but ff_hot because the reference settles only after FC falls at the slow corners (doc/notes/varbias-ss-hot-wake.md, four attempts). It stays open in `signoff/pending` with the parts not built yet (the model, the sequencer's bench, reset test and flow, the model-moving fault and the logic fault) and the long run's claim, and the vco run ends SIGNOFF OPEN. signoff/vco_core.toml (DRC, LVS, the core-alone row and the layout fault) ends SIGNOFF PASS. The 2.5 us run is recorded in doc/longrun.md.
+
+## Layout
+
+vco_core is drawn by `layout/vco_core.py` with gdstk and checked by signoff with Magic and netgen (LVS) and with both the KLayout deck and Magic's full rules (DRC). `make layout` writes `build/gds/vco_core.gds` and the netlist that the benches simulate. The core measures 195.5 um by 420.8 um (82,603 um², the figure vco_core.area_um2 of `signoff run signoff/vco_core.toml`).
+
+![vco_core layout](doc/vco_core_layout.png)
+
+From the top, the core holds the switched band and trim units, the coupling MIMs with the varactors under them, the cross-coupled pair, the tail with C_S and C_big, and the varactor gate reference. The tank column is mirror-symmetric about its centre line. TANKP and TANKN run on met5 from the pair to the MIM top plates, GP and GN come up the two sides from the reference, and the control and supply lines run on met5 along the outer edges. The pair is interdigitated in ABBA units with a shorted dummy finger at each row end, and the reference's mirrors and input pair are interdigitated or common-centroid. The kit's inverters, gates and delay cells are placed as kit cells with tap cells.
+
+| File | Draws |
+|---|---|
+| layout/parts.py | transistor rows, poly resistors, MIMs, via stacks and kit cells |
+| layout/vco_core.py | pair, varactors, coupling MIMs, placement and routing of the core |
+| layout/bank.py | band and trim units with their switches and drivers |
+| layout/tail.py | tail mirror, power-down switch, C_big, C_S and its band switch |
+| layout/varbias.py | varactor gate reference, wake-up buffer, FC and HOLD paths |
+
+Magic writes each poly finger as a transistor of its own, which made the top bench six times slower. `cuyra/fingers.py` joins the fingers of each device into one instance with nf fingers before simulation (doc/notes/extracted-fingers.md), and signoff checks that netlist against the schematic. Only capacitance is extracted. The picture is drawn by `make layout-png`.
 
 ## How it is built
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit per file |
+| layout/ | the gdstk scripts that draw vco_core |
 | benches/ | ngspice decks (top, pd, kgain, tailfilter, buf, inductors, seq_cells, pushing, gatenoise, wakebuf), the common harness and the divider-latch load |
 | rtl/ | the sequencer in SystemVerilog |
 | scripts/, mk/ | synthesis to sky130_fd_sc_hd, the SPICE netlist writer, and the make targets for the crossings and the long run |
-| cuyra/ | measurement code, the trim search (cover bench), the top bench's post-processing and the gm/ID characterisation |
+| cuyra/ | measurement code, the trim search (cover bench), the top bench's post-processing, the finger joining of the extracted core and the gm/ID characterisation |
 | char/tables/ | gm/ID tables written by `make gmid` (committed with their generator) |
 | tests/ | pytest tests; inputs the project writes go in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations (the whole VCO, the drawn core), the locked limits and the open items |
 | crossings/ | the configuration of the crossing corners that `make crossings` runs outside CI |
 | doc/ | the design review table, the crossing and long-run records, and short notes on each design failure met |
 
