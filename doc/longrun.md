@@ -20,29 +20,23 @@ This runs the top bench at tt in both bands (code 1, VTUNE = VDDA/2) with the se
 
 ## Results
 
-Run on 2026-12-24 with `make longrun` at tt (1.8 V, 27 C), code 1, VTUNE = 0.9 V, on the schematic with estimated wire loads, on the first circuit (gates on 53 kohm from the 0.83 VDDA divider, before the VSS-referred gate bias and its wake-up paths). It has not been repeated on the present circuit. The long transients ran as in the target's second step, after a first attempt inside signoff had been stopped.
+Run on 2026-12-24 with `make longrun` at tt (1.8 V, 27 C), code 1, VTUNE = 0.9 V, with vco_core extracted from its layout (the present circuit: gates on 0.5 Mohm from the VSS-referred reference). The target took 59 minutes on two cores.
 
 | Band | Final | Settled run | Error | Cover point | Error | Within 0.05% |
 |---|---|---|---|---|---|---|
-| 0 | 2525.164 MHz | 2532.184 MHz | +0.278% | 2533.857 MHz | +0.344% | no |
-| 1 | 3125.000 MHz | 3129.994 MHz | +0.160% | 3133.680 MHz | +0.278% | no |
+| 0 | 2585.499 MHz | 2587.010 MHz | +0.059% | 2587.602 MHz | +0.081% | no |
+| 1 | 3209.173 MHz | 3216.688 MHz | +0.234% | 3218.057 MHz | +0.277% | no |
 
-Both short readings fail in both bands, so the claim that they are final is not shown. The gates' means over whole cycles, from the same run:
+Both short readings fail in both bands, so the claim that they are final is still not shown. The gates' means over whole cycles, from the same run:
 
 | Window start | Band 0 | GP, GN, VB | Band 1 | GP, GN, VB |
 |---|---|---|---|---|
-| 50 ns | 2531.244 MHz | 1493.7, 1493.8, 1492.9 mV | 3126.402 MHz | 1497.3, 1497.4, 1494.1 mV |
-| 300 ns | 2529.679 MHz | 1497.0, 1497.0, 1494.1 mV | 3125.000 MHz | 1499.5, 1499.5, 1495.1 mV |
-| 800 ns | 2527.496 MHz | 1501.5, 1501.5, 1495.8 mV | 3125.000 MHz | 1499.5, 1499.5, 1495.1 mV |
-| 1300 ns | 2526.183 MHz | 1504.1, 1504.3, 1496.8 mV | 3125.000 MHz | 1499.5, 1499.5, 1495.1 mV |
-| 2050 ns | 2525.251 MHz | 1506.1, 1506.2, 1497.5 mV | 3125.000 MHz | 1499.5, 1499.5, 1495.1 mV |
+| 50 ns | 2586.916 MHz | 1236.6, 1236.7, 1238.8 mV | 3216.238 MHz | 1237.5, 1237.7, 1238.2 mV |
+| 300 ns | 2586.723 MHz | 1237.4, 1237.6, 1238.5 mV | 3215.338 MHz | 1239.7, 1239.6, 1238.1 mV |
+| 800 ns | 2586.368 MHz | 1238.7, 1239.1, 1238.2 mV | 3213.686 MHz | 1243.9, 1242.9, 1238.5 mV |
+| 1300 ns | 2586.048 MHz | 1240.0, 1240.6, 1238.2 mV | 3212.108 MHz | 1247.6, 1246.1, 1239.5 mV |
+| 2050 ns | 2585.618 MHz | 1241.7, 1242.4, 1238.7 mV | 3209.839 MHz | 1252.9, 1250.8, 1241.5 mV |
 
-Each window is 250 ns long. VB at the operating point is 1492.6 mV.
+Each window is 250 ns long. The gates start on their oscillating mean, as intended, and then climb above VB by 3 to 11 mV and keep climbing at 2.5 us, which no time constant of the gate network explains. This is the varactor model's DC gate current under a large swing (doc/notes/longrun-gates-above-vb.md) flowing through the 0.5 Mohm gate resistors, and the frequency follows it down. The run has no final frequency to compare with, so the row longrun stays in signoff/pending.
 
-## What the run shows
-
-The offset pass does what it was meant to do: the settled gates start on VB (0.74 mV below it in band 0 and 0.43 mV in band 1 over the 35 to 70 ns reading). They then do not stay there. In band 0 they climb 8.7 mV above VB within 2 us, and VB itself rises 5 mV, so a DC current of about 160 nA flows into each gate and out through its 53 kohm. The kit's nfet model has no gate current (igcmod = 0, igbmod = 0) and the MIM and poly resistor models are linear, so we have not found where that current comes from. The frequency follows the gates at about -0.43 MHz/mV.
-
-Band 1 settles at exactly 3125.000 MHz from about 250 ns on. That is the 20th harmonic of REFCLK (156.25 MHz), so the oscillator injection-locks to the reference clock running in the sequencer, and its free-running final frequency is not seen at all. At code 1 and mid tuning the high band's free-running frequency lies within a few MHz of a REFCLK harmonic, so any long run in that band can lock.
-
-Both findings are recorded in doc/notes/longrun-gates-above-vb.md. The 0.05% claim stays open until the gate current is explained and the settled reading is taken where the gates actually settle, and band 1 is checked at a point away from a REFCLK harmonic (or with REFCLK stopped after READY in the bench).
+The first run of this target, on the schematic of the first circuit (gates on 53 kohm from the 0.83 VDDA divider), read the short readings 0.16 to 0.34% above its final frequency. That record is in the history of this file.
