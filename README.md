@@ -58,7 +58,7 @@ The IREF pin sits at the gate voltage of the mirror unit (one nfet_01v8 of W = 4
 
 ## Results
 
-All figures below come from `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` through `.ci/run` in a clean clone on 2026-12-24 (CI_RUN). vco_core is simulated from its layout (Magic's extraction, capacitance only, fingers joined as described under Layout), and the other blocks (bias, buffer, sequencer, inductor models) from their schematics with the wire-load estimates of the routes between blocks in blocks/vco_top.spice. The phase-noise model is not built, so no figure comes from a model. Rows marked "own" are the project's.
+All figures below come from `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` through `.ci/run` in a clean clone on 2026-12-24, at commit 907b9f0 (CI took 1796 s on 8 cores). vco_core is simulated from its layout (Magic's extraction, capacitance only, fingers joined as described under Layout), and the other blocks (bias, buffer, sequencer, inductor models) from their schematics with the wire-load estimates of the routes between blocks in blocks/vco_top.spice. The phase-noise model is not built, so no figure comes from a model. Rows marked "own" are the project's.
 
 | Row | Limit | tt, low band | tt, high band | Worst over corners | Status |
 |---|---|---|---|---|---|
@@ -87,9 +87,9 @@ All figures below come from `signoff run signoff/vco.toml` and `signoff run sign
 | frequency kick of a 10 mV VDDA step after READY | stated | -1.52 MHz | -2.43 MHz | -2.43 MHz (tt, high band) | stated |
 | gate noise at 1 MHz, each varactor gate (own) | 4 nV/rtHz or less | 2.83 nV/rtHz | 2.83 nV/rtHz | 3.60 nV/rtHz (ff_hot) | met |
 | varactor reference headroom (own) | 0.25 V or more | 0.56 V | 0.56 V | 0.27 V (ss_cold) | met |
-| wake-up buffer peaking (own) | 1 dB or less | WB_TT | WB_TT | WB_WORST | WB_STATUS |
+| wake-up buffer peaking (own) | 1 dB or less | 0 dB | 0 dB | 0 dB (every corner) | met |
 
-Drawing the core added about 0.32 pF across the tank and 0.3 pF on S, so the fixed tank MIM was removed and C_S made smaller (doc/notes/tank-wiring-capacitance.md). The frequency after READY misses at every corner but ff_hot because the reference settles only after FC falls at the slow corners (doc/notes/varbias-ss-hot-wake.md, four attempts). It stays open in `signoff/pending` with the parts not built yet (the model, the sequencer's bench, reset test and flow, the model-moving fault and the logic fault) and the long run's claim, and the vco run ends SIGNOFF OPEN. signoff/vco_core.toml (DRC, LVS, the core-alone row and the layout fault) ends SIGNOFF PASS. The 2.5 us run is recorded in doc/longrun.md.
+Drawing the core added about 0.32 pF across the tank and 0.3 pF on S, so the fixed tank MIM was removed and C_S made smaller (doc/notes/tank-wiring-capacitance.md). The frequency after READY misses at every corner but ff_hot because the reference settles only after FC falls at the slow corners (doc/notes/varbias-ss-hot-wake.md, four attempts). It stays open in `signoff/pending` with the parts not built yet (the model, the sequencer's bench, reset test and flow, the model-moving fault and the logic fault) and the long run's claim, and the vco run ends SIGNOFF OPEN. signoff/vco_core.toml (DRC, LVS, the core-alone row, the layout fault and the tail's BAND slip) ends SIGNOFF PASS. That BAND slip is planted in vco_core's schematic, and since the core is simulated from its layout the loop_gain row of signoff/vco.toml no longer gets a figure under it, so that entry is a listed miss in signoff/pending. The buffer's power-down pull-up on the wrong rail is caught by powerdown_current. The 2.5 us run is recorded in doc/longrun.md.
 
 ## Layout
 
