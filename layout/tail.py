@@ -33,6 +33,16 @@ def pin(cell, ports, name, x0, y0, x1, y1):
     ports[name] = ("met3", x0, y0, x1, y1)
 
 
+def gate_pin(cell, ports, name, x, line, x_to):
+    """Bottom-edge pin at x, up on met1 to a row's gate line, along it on met2."""
+    g0, g1 = line
+    via(cell, "met1", "met3", x, 0.0, x + 2.0, 2.5)
+    pin(cell, ports, name, x, 0.0, x + 2.0, 2.5)
+    rect(cell, "met1", x + 0.8, 2.5, x + 1.2, g1)
+    via(cell, "met1", "met2", x + 0.8, g0, x + 1.2, g1)
+    rect(cell, "met2", x + 0.8, g0, x_to, g1)
+
+
 def draw(lib):
     cell = gdstk.Cell("core_tail")
     lib.add(cell)
@@ -138,12 +148,7 @@ def draw(lib):
     pin(cell, ports, "VSS", 100.0, 0.0, 112.0, 2.5)
 
     # VG from its pin to the mirror gates
-    g0, g1 = lines["VG"]
-    via(cell, "met1", "met3", 60.6, 0.0, 62.6, 2.5)
-    pin(cell, ports, "VG", 60.6, 0.0, 62.6, 2.5)
-    rect(cell, "met1", 61.4, 2.5, 61.8, g1)
-    via(cell, "met1", "met2", 61.4, g0, 61.8, g1)
-    rect(cell, "met2", 61.4, g0, mx0, g1)
+    gate_pin(cell, ports, "VG", 60.6, lines["VG"], mx0)
 
     # XMPD under XCB, drains up to the T plate on met4
     lines, (px0, px1), _ = mos(cell, 64.0, YA, "n", 2.0, 0.15, ["PU"] * 60, ["P", "T"] * 30 + ["P"])
@@ -152,12 +157,7 @@ def draw(lib):
     strap(cell, px0, px1, YA + 1.2, YA + 2.0)
     via(cell, "met3", "met4", px0, YA + 1.2, px1, YA + 2.0)
     rect(cell, "met4", px0, YA + 1.2, 93.7, YC + 0.4)
-    g0, g1 = lines["PU"]
-    via(cell, "met1", "met3", 56.5, 0.0, 58.5, 2.5)
-    pin(cell, ports, "PU", 56.5, 0.0, 58.5, 2.5)
-    rect(cell, "met1", 57.3, 2.5, 57.7, g1)
-    via(cell, "met1", "met2", 57.3, g0, 57.7, g1)
-    rect(cell, "met2", 57.3, g0, px0, g1)
+    gate_pin(cell, ports, "PU", 56.5, lines["PU"], px0)
 
     # XMSW beside it; Q goes down to the mirror on met4
     lines, (wx0, wx1), _ = mos(cell, 94.6, YA, "n", 2.0, 0.15, ["SBANDB"] * 20, ["P", "Q"] * 10 + ["P"])
