@@ -10,7 +10,9 @@ layout: $(CORE_NETLIST)
 $(CORE_GDS): $(LAYOUT_SCRIPTS) $(VENV)/.installed
 	$(VENV_PYTHON) layout/vco_core.py $@
 
-$(CORE_NETLIST): $(CORE_GDS) cuyra/fingers.py
+# the extraction is matched against the core's schematic, so it follows that too
+$(CORE_NETLIST): $(CORE_GDS) cuyra/fingers.py blocks/vco_core.spice blocks/vco_pair.spice \
+		blocks/vco_tail.spice blocks/vco_capbank.spice blocks/vco_varbias.spice
 	signoff extract signoff/vco_core.toml vco_core --out build/signoff/extract -D netlist=
 	$(VENV_PYTHON) -m cuyra.fingers build/extracted/vco_core.spice $@
 
