@@ -58,7 +58,7 @@ The IREF pin sits at the gate voltage of the mirror unit (one nfet_01v8 of W = 4
 
 ## Results
 
-All figures below come from `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` through `.ci/run` in a clean clone on 2026-12-24, at commit 907b9f0 (CI took 1796 s on 8 cores), and again at commit 75daf16 with every figure the same (1512 s). vco_core is simulated from its layout (Magic's extraction, capacitance only, fingers joined as described under Layout), and the other blocks (bias, buffer, sequencer, inductor models) from their schematics with the wire-load estimates of the routes between blocks in blocks/vco_top.spice. The phase-noise model is not built, so no figure comes from a model. Rows marked "own" are the project's.
+All figures below come from `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` through `.ci/run` in a clean clone on 2026-12-24, at commit 907b9f0 (CI took 1796 s on 8 cores), and again at commits 75daf16 (1512 s) and a3e3cdb (1669 s) with every figure the same. vco_core is simulated from its layout (Magic's extraction, capacitance only, fingers joined as described under Layout), and the other blocks (bias, buffer, sequencer, inductor models) from their schematics with the wire-load estimates of the routes between blocks in blocks/vco_top.spice. The phase-noise model is not built, so no figure comes from a model. Rows marked "own" are the project's.
 
 | Row | Limit | tt, low band | tt, high band | Worst over corners | Status |
 |---|---|---|---|---|---|
