@@ -16,6 +16,7 @@ include mk/gmid.mk
 include mk/crossings.mk
 include mk/longrun.mk
 include mk/layout.mk
+include mk/datasheet.mk
 
 # Python environment for the measurement code, the model and the tests
 venv: $(VENV)/.installed

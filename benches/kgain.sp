@@ -2,10 +2,6 @@ Loop gain k = gm R_TK / 2, least over trim codes and tuning ends
 .include blocks/vco_top.spice
 .include benches/harness.spice
 .include benches/divider_load.spice
-* the pair's DC copy below takes the schematic of the pair and tail, which the
-* extracted core does not define
-.include blocks/vco_pair.spice
-.include blocks/vco_tail.spice
 
 * whole VCO held at its operating point: EN high, FC low
 .param code=0 vtune_end=0
@@ -24,25 +20,7 @@ VVTUNE vtune_cmd 0 {vtune_end ? vdd - 0.2 : 0.2}
 * differential test current into the tank
 ITANK xdut.tankn xdut.tankp dc 0 ac 1
 
-* pair DC transfer: a copy of the pair on its own bias, tail and tail inductor,
-* drains held by sources at VDDA plus and minus vid/2
-VSUPG supg 0 {vdd}
-VID vid 0 0
-XPBIAS iref_g vg_g fc_g fc_g vdd_on supg 0 vco_bias
-XPTAIL t_g vg_g vdd_on bandb_g 0 vco_tail
-XPLT s_g t_g ind_tail
-XPAIR dp_g dn_g s_g 0 vco_pair
-EDP supg xp_g vid 0 -0.5
-EDN supg xn_g vid 0 0.5
-VMP xp_g dp_g 0
-VMN xn_g dn_g 0
-IREFG pref_g 0 100u
-XPREFG pref_g pref_g vbench vbench sky130_fd_pr__pfet_01v8 W=80 L=1 nf=40 ad=11.6 as=11.6 pd=103 ps=103
-XPOUTG iref_g pref_g vbench vbench sky130_fd_pr__pfet_01v8 W=80 L=1 nf=40 ad=11.6 as=11.6 pd=103 ps=103
-XONA vbench 0 0 vbenchd vbenchd on_n sky130_fd_sc_hd__inv_2
-XONB on_n 0 0 vbenchd vbenchd vdd_on sky130_fd_sc_hd__inv_2
-XFCA vbench 0 0 vbenchd vbenchd fc_g sky130_fd_sc_hd__inv_2
-XBGA band 0 0 vbenchd vbenchd bandb_g sky130_fd_sc_hd__inv_2
+.include benches/pair_copy.spice
 
 .control
 set kmin = 1e9

@@ -91,12 +91,14 @@ def done_state_ic(flops):
 
 
 def deck_text(code, end, vdd, header, netlist, data_file, flops,
-              top=ROOT / TOP, harness=ROOT / HARNESS, load=ROOT / LOAD):
-    if code not in CODES or end not in ENDS + (MID,):
+              top=ROOT / TOP, harness=ROOT / HARNESS, load=ROOT / LOAD, vtune=None):
+    """The deck of one run. A vtune in volts (the tuning curves) replaces end's, which is then a label."""
+    if code not in CODES or (vtune is None and end not in ENDS + (MID,)):
         raise ValueError(f"no run for code {code!r}, end {end!r}")
     if len(flops) != len(DONE_NETS):
         raise ValueError(f"need the flops of {', '.join(DONE_NETS)}")
-    vtune = vtune_for(end, vdd)
+    if vtune is None:
+        vtune = vtune_for(end, vdd)
     trim1 = "{vddd}" if code & 2 else "0"
     trim0 = "{vddd}" if code & 1 else "0"
     gates = ("xdut.xcore.xbank_gp", "xdut.xcore.xbank_gn")

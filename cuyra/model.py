@@ -1,0 +1,383 @@
+"""Phase-noise model bench: block simulations at one corner, then cuyra.phase_noise."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from cuyra import phase_noise
+from cuyra.cover import (BenchError, FLOP_SET, DONE_NETS, ROOT, TOP, HARNESS, LOAD, SEQUENCER,
+                         deck_text, prepare, run_ngspice, setting, STOP)
+from cuyra.measure import MeasurementError, envelope, read_wrdata
+
+PAIR_COPY = "benches/pair_copy.spice"
+
+CODES = (0, 1, 2, 3)
+ENDS = ("lo", "hi")
+VTUNE_MARGIN = 0.2
+# points of each code's tuning curve, ends included
+TUNING_POINTS = 9
+OFFSET = 1e6
+
+# tank AC sweep
+AC_START = 1.6e9
+AC_STOP = 4.4e9
+AC_POINTS = 561
+
+# gate noise spectrum for the datasheet's plot
+SPECTRUM_START = 1e4
+SPECTRUM_STOP = 1e8
+SPECTRUM_PER_DECADE = 5
+
+# swing read from the cover deck's frequency run, after the start-up
+SWING_FROM = 12e-9
+
+GATES = {"gp": "xdut.xcore.xbank_gp", "gn": "xdut.xcore.xbank_gn", "vb": "xdut.xcore.xbank_vb"}
+
+POINT_FIELDS = ("fres", "gnet", "dbdf", "itail", "s_pair", "s_tail2", "s_tail4", "s_tail6",
+                "s_gate", "s_gp", "s_gn", "s_vb")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(r"^model (\w+) (.*)$", re.M)
+FIELD = re.compile(rf"(\w+)=({NUMBER})(?=\s|$)")
+
+
+def vtune_grid(vdd):
+    low, high = VTUNE_MARGIN, vdd - VTUNE_MARGIN
+    step = (high - low) / (TUNING_POINTS - 1)
+    return [low + index * step for index in range(TUNING_POINTS)]
+
+
+def nodesets(flops):
+    """Sequencer done (READY high, FC and HOLD low) at the operating point."""
+    lines = []
+    for flop in flops:
+        nodes = " ".join(f"v(xdut.xseq.{flop}.{node})={level}" for node, level in FLOP_SET)
+        lines.append(f".nodeset {nodes}")
+    return lines
+
+
+def tail_frequencies():
+    """Multiples of f0 at which the tail noise is folded (cuyra.phase_noise)."""
+    return sorted(phase_noise.tail_weights())
+
+
+def point_commands(code, vtune, full, spectrum_file):
+    """Control lines of one point: resonance always, the noise runs at the tuning ends."""
+    label = f"code={code} vtune={vtune:.4f}"
+    lines = [
+        "",
+        f"* code {code}, VTUNE {vtune:.4f} V",
+        f"alterparam code={code}",
+        f"alterparam vtune_v={vtune:.4f}",
+        "reset",
+        f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+        "let ydiff = 1/(v(xdut.tankp) - v(xdut.tankn))",
+        "let yim = imag(ydiff)",
+        "let yre = real(ydiff)",
+        "let dyim = deriv(yim)",
+        "meas ac fres when yim=0 cross=1",
+        "meas ac gnet find yre at=fres",
+        "meas ac dbdf find dyim at=fres",
+        "set fres = \"$&fres\"",
+        "set gnet = \"$&gnet\"",
+        "set dbdf = \"$&dbdf\"",
+    ]
+    if not full:
+        lines.append(f"echo \"model tune {label} fres=$fres\"")
+        return lines
+
+    lines += [
+        "op",
+        "let itail = @l.xdut.xlt.l1[i]",
+        "set itail = \"$&itail\"",
+        "",
+        "* pair's differential drain noise at f0, balanced",
+        "noise v(hpair) vnoiseref dec 1 $fres $fres",
+        "let s_pair = onoise_spectrum^2",
+        "set s_pair = \"$&s_pair\"",
+        "",
+        "* tail noise current into the pinned common source",
+    ]
+    for multiple in tail_frequencies():
+        lines += [
+            f"let f_tail = {multiple}*$fres",
+            "noise v(htail) vnoiseref dec 1 $&f_tail $&f_tail",
+            f"let s_tail{multiple} = onoise_spectrum^2",
+            f"set s_tail{multiple} = \"$&s_tail{multiple}\"",
+        ]
+    lines += ["", "* varactor gates and reference at the offset"]
+    for name, node in (("gate", "gavg"), ("gp", GATES["gp"]), ("gn", GATES["gn"]),
+                       ("vb", GATES["vb"])):
+        lines += [
+            f"noise v({node}) vnoiseref dec 1 {OFFSET:g} {OFFSET:g}",
+            f"let s_{name} = onoise_spectrum^2",
+            f"set s_{name} = \"$&s_{name}\"",
+        ]
+    lines += [
+        f"noise v(gavg) vnoiseref dec {SPECTRUM_PER_DECADE} {SPECTRUM_START:g} {SPECTRUM_STOP:g}",
+        "* a sweep leaves its integrated noise as the current plot, the spectrum is the one before",
+        "setplot previous",
+        "let s_gate_spectrum = onoise_spectrum^2",
+        f"wrdata {spectrum_file} s_gate_spectrum",
+        "echo \"model point " + label + " "
+        + " ".join(f"{field}=${field}" for field in POINT_FIELDS) + "\"",
+    ]
+    return lines
+
+
+def small_signal_deck(vdd, header, netlist, flops, spectrum_files, top=ROOT / TOP,
+                      harness=ROOT / HARNESS, load=ROOT / LOAD, pair=ROOT / PAIR_COPY):
+    """One deck for a band: the tuning curves, and the model's blocks at both ends of each code."""
+    grid = vtune_grid(vdd)
+    lines = ["model: tank, pair, tail and gate noise at the operating point"]
+    lines += [f'.include "{path}"' for path in (header, netlist, top, harness, load, pair)]
+    lines += [
+        "",
+        "* whole VCO held at its operating point: EN high, FC and HOLD low",
+        ".param code=0 vtune_v=0.9 vs_pin=0.4",
+        "VEN en_cmd 0 {vddd}",
+        "VCK refclk_cmd 0 0",
+        "VBAND band_cmd 0 {band*vddd}",
+        "VTRIM1 trim1_cmd 0 {floor(code/2)*vddd}",
+        "VTRIM0 trim0_cmd 0 {(code - 2*floor(code/2))*vddd}",
+        "VVTUNE vtune_cmd 0 {vtune_v}",
+        *nodesets(flops),
+        "",
+        "* differential test current into the tank",
+        "ITANK xdut.tankn xdut.tankp dc 0 ac 1",
+        "",
+        "* mean of the two varactor gates",
+        f"EGAVG gavg 0 vol='(v({GATES['gp']}) + v({GATES['gn']}))/2'",
+        "",
+        "* pair copy's differential drain current, as a voltage for .noise",
+        "BPAIR hpair 0 v = i(vmn) - i(vmp)",
+        "",
+        "* tail copy with its common source pinned at the pair copy's level",
+        "XTTAIL t_t vg_g vdd_on bandb_g 0 vco_tail",
+        "XTLT s_t t_t ind_tail",
+        "VSPIN s_t 0 {vs_pin}",
+        "HTAIL htail 0 VSPIN 1",
+        "",
+        "* the noise runs' input source, isolated: only output noise is read",
+        "VNOISEREF noiseref 0 dc 0 ac 1",
+        "RNOISEREF noiseref 0 1k",
+        "",
+        ".control",
+        "set num_threads=1",
+        "* KLU gives wrong .noise results, so the sparse solver is selected",
+        "option sparse",
+        "",
+        "* pair copy's gm and common-source level",
+        "dc vid -0.02 0.02 0.005",
+        "let idiff = i(vmn) - i(vmp)",
+        "let gm_dc = (idiff[6] - idiff[2])/0.02",
+        "let vs_dc = v(s_g)[4]",
+        "echo \"model pair gm=$&gm_dc vs=$&vs_dc\"",
+        "alterparam vs_pin=$&vs_dc",
+    ]
+    for code in CODES:
+        for index, vtune in enumerate(grid):
+            end = "lo" if index == 0 else "hi" if index == len(grid) - 1 else None
+            spectrum = spectrum_files.get((code, end), "")
+            lines += point_commands(code, vtune, end is not None, spectrum)
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_output(text, vdd):
+    """Pair figures, tuning curves and the end points from the deck's echo lines."""
+    pair = None
+    curves = {code: {} for code in CODES}
+    points = {}
+    for kind, rest in LINE.findall(text):
+        fields = dict(FIELD.findall(rest))
+        values = {name: float(value) for name, value in fields.items()}
+        if any(not math.isfinite(value) for value in values.values()):
+            raise MeasurementError(f"model: non-finite value in '{kind} {rest}'")
+        if kind == "pair":
+            if set(values) != {"gm", "vs"}:
+                raise MeasurementError(f"model: garbled pair line '{rest}'")
+            pair = values
+            continue
+        if kind not in ("tune", "point"):
+            raise MeasurementError(f"model: unknown line '{kind} {rest}'")
+        needed = {"code", "vtune", "fres"} | (set(POINT_FIELDS) if kind == "point" else set())
+        if set(values) != needed:
+            raise MeasurementError(f"model: garbled {kind} line '{rest}'")
+        code = int(values["code"])
+        if code not in CODES:
+            raise MeasurementError(f"model: no trim code {code}")
+        curves[code][values["vtune"]] = values["fres"]
+        if kind == "point":
+            end = "lo" if abs(values["vtune"] - VTUNE_MARGIN) < 1e-3 else "hi"
+            points[(code, end)] = values
+
+    if pair is None:
+        raise MeasurementError("model: no pair line in the ngspice output")
+    expected = len(vtune_grid(vdd))
+    for code, curve in curves.items():
+        if len(curve) != expected:
+            raise MeasurementError(f"model: code {code} has {len(curve)} of {expected} tuning points")
+    missing = [f"c{code}_{end}" for code in CODES for end in ENDS if (code, end) not in points]
+    if missing:
+        raise MeasurementError(f"model: no operating point for {', '.join(missing)}")
+    return pair, curves, points
+
+
+def tuning_gain(curve):
+    """Steepest slope of a tuning curve {vtune: frequency}, in Hz/V."""
+    voltages = sorted(curve)
+    if len(voltages) < 2:
+        raise MeasurementError("a tuning curve needs two points or more")
+    return max(abs(curve[b] - curve[a]) / (b - a) for a, b in zip(voltages, voltages[1:]))
+
+
+def model_point(values, gm, k_vco):
+    """Inputs of cuyra.phase_noise.estimate from one end point's simulated values.
+
+    The tank's differential conductance gnet includes the pair's -gm/2, which the
+    model counts on its own side, so G_TK = gnet + gm/2. C_TOT comes from the slope
+    of the susceptance, dB/dw = 2 C_TOT at resonance.
+    """
+    g_tank = values["gnet"] + gm / 2
+    if not g_tank > 0 or not values["dbdf"] > 0 or not values["itail"] > 0:
+        raise MeasurementError(f"model: unphysical tank or tail at {values}")
+    return {
+        "r_tank": 1 / g_tank,
+        "c_total": values["dbdf"] / (4 * math.pi),
+        "gm": gm,
+        "i_tail": values["itail"],
+        "s_pair": values["s_pair"],
+        "s_tail": {multiple: values[f"s_tail{multiple}"] for multiple in tail_frequencies()},
+        "s_gate": values["s_gate"],
+        "k_vco": k_vco,
+    }
+
+
+def tank_swing(data_file, start=SWING_FROM):
+    """Differential peak swing of the tank from a cover run's vdiff."""
+    data = read_wrdata(data_file, ["vdiff"])
+    time, vdiff = data["time"], data["vdiff"]
+    if time[-1] < 0.999 * STOP:
+        raise MeasurementError(f"{data_file}: run stops at {time[-1]:.3g} s")
+    inside = time >= start
+    _, peak_to_peak = envelope(time[inside], vdiff[inside])
+    if len(peak_to_peak) < 4:
+        raise MeasurementError(f"{data_file}: fewer than four whole cycles after {start:g} s")
+    return float(peak_to_peak.mean() / 2)
+
+
+def swing_error_pct(model, transient):
+    if not transient > 0:
+        raise MeasurementError(f"transient swing {transient!r} is not positive")
+    return 100 * abs(model - transient) / transient
+
+
+def swing_points(estimates, inputs):
+    """The worst phase-noise point and the point with the largest R_TK, where the
+    swing is most likely to leave the current-limited regime."""
+    worst = phase_noise.worst(estimates)
+    largest = max(inputs, key=lambda key: inputs[key]["r_tank"])
+    return [worst] if largest == worst else [worst, largest]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top", type=Path, default=ROOT / TOP)
+    parser.add_argument("--harness", type=Path, default=ROOT / HARNESS)
+    parser.add_argument("--load", type=Path, default=ROOT / LOAD)
+    parser.add_argument("--pair", type=Path, default=ROOT / PAIR_COPY)
+    parser.add_argument("--sequencer", type=Path, default=ROOT / SEQUENCER)
+    options = parser.parse_args(argv)
+
+    try:
+        band = float(setting("SIGNOFF_BAND"))
+        if band not in (0, 1):
+            raise BenchError(f"SIGNOFF_BAND must be 0 or 1, not {band:g}")
+        vdd = float(setting("SIGNOFF_VDD"))
+        temp = float(setting("SIGNOFF_TEMP"))
+        header = Path(setting("SIGNOFF_HEADER")).resolve()
+        netlist = Path(setting("SIGNOFF_NETLIST")).resolve()
+        workdir = Path(setting("SIGNOFF_DIR")).resolve()
+        top, harness, load = (options.top.resolve(), options.harness.resolve(),
+                              options.load.resolve())
+        pair_file = options.pair.resolve()
+        if not pair_file.is_file():
+            raise BenchError(f"{pair_file}: no such file")
+        flops = prepare(workdir, header, netlist, top, harness, load, options.sequencer.resolve())
+
+        # small-signal runs
+        spectra = {(code, end): f"gate_spectrum_c{code}_{end}.txt" for code in CODES for end in ENDS}
+        deck = workdir / "model_small_signal.sp"
+        deck.write_text(small_signal_deck(vdd, header, netlist, flops, spectra, top, harness,
+                                          load, pair_file))
+        log = run_ngspice(deck, workdir)
+        pair, curves, points = parse_output(log.read_text(errors="replace"), vdd)
+        gm = pair["gm"]
+
+        inputs = {}
+        estimates = {}
+        for code in CODES:
+            k_vco = tuning_gain(curves[code])
+            for end in ENDS:
+                inputs[(code, end)] = model_point(points[(code, end)], gm, k_vco)
+                estimates[(code, end)] = phase_noise.estimate(inputs[(code, end)], OFFSET, temp)
+
+        # transient swing of the whole VCO
+        swings = {}
+        for code, end in swing_points(estimates, inputs):
+            name = f"swing_c{code}_{end}"
+            data_file = workdir / f"{name}.txt"
+            data_file.unlink(missing_ok=True)
+            run_deck = workdir / f"{name}.sp"
+            run_deck.write_text(deck_text(code, end, vdd, header, netlist, data_file.name, flops,
+                                          top, harness, load))
+            run_ngspice(run_deck, workdir)
+            transient = tank_swing(data_file)
+            swings[(code, end)] = (estimates[(code, end)]["vs"], transient,
+                                   swing_error_pct(estimates[(code, end)]["vs"], transient))
+    except (BenchError, MeasurementError, ValueError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    print("# phase noise at 1 MHz, an estimate from .noise (ngspice has no periodic noise)")
+    for (code, end), result in sorted(estimates.items()):
+        point = inputs[(code, end)]
+        print(f"c{code}_{end}: pn {result['pn_dbc']:.2f} dBc/Hz (three terms "
+              f"{result['pn3_dbc']:.2f}, FM {result['pn_fm_dbc']:.2f}), F {result['f']:.3f} "
+              f"(pair {result['f_pair']:.3f}, tail {result['f_tail']:.4f}), k {result['k']:.2f}, "
+              f"R_TK {point['r_tank']:.1f} ohm, C_TOT {point['c_total'] * 1e12:.3f} pF, "
+              f"I_TAIL {point['i_tail'] * 1e3:.3f} mA, K {point['k_vco'] / 1e6:.0f} MHz/V")
+    worst = phase_noise.worst(estimates)
+    result = estimates[worst]
+    point = inputs[worst]
+    worst_swing = max(swings, key=lambda key: swings[key][2])
+    print(f"worst point c{worst[0]}_{worst[1]}")
+    print(f"pn_dbc = {result['pn_dbc']:.2f}")
+    print(f"pn3_dbc = {result['pn3_dbc']:.2f}")
+    print(f"pn_fm_dbc = {result['pn_fm_dbc']:.2f}")
+    print(f"f_tank = {phase_noise.tank_factor():.3f}")
+    print(f"f_pair = {result['f_pair']:.4f}")
+    print(f"f_tail = {result['f_tail']:.4f}")
+    print(f"k_model = {result['k']:.3f}")
+    print(f"rtk_ohm = {point['r_tank']:.2f}")
+    print(f"ctot_pf = {point['c_total'] * 1e12:.4f}")
+    print(f"itail_ma = {point['i_tail'] * 1e3:.4f}")
+    values = points[worst]
+    print(f"vn_gate_nv = {math.sqrt(values['s_gate']) * 1e9:.3f}")
+    print(f"vn_gp_nv = {math.sqrt(values['s_gp']) * 1e9:.3f}")
+    print(f"vn_gn_nv = {math.sqrt(values['s_gn']) * 1e9:.3f}")
+    print(f"vn_ref_nv = {math.sqrt(values['s_vb']) * 1e9:.3f}")
+    print(f"kvco_mhz_per_v = {max(p['k_vco'] for p in inputs.values()) / 1e6:.1f}")
+    for (code, end), (model, transient, error) in sorted(swings.items()):
+        print(f"swing c{code}_{end}: model {model:.4f} V, transient {transient:.4f} V, "
+              f"{error:.2f}%")
+    print(f"vs_model_v = {swings[worst_swing][0]:.4f}")
+    print(f"vs_tran_v = {swings[worst_swing][1]:.4f}")
+    print(f"swing_err_pct = {swings[worst_swing][2]:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+# Datasheet plots in doc/: the runs are long and stay outside CI (record in doc/datasheet_runs.md)
+
+DATASHEET_DIR ?= build/datasheet
+DATASHEET_TOP := $(DATASHEET_DIR)/top
+DATASHEET_TUNING := $(DATASHEET_DIR)/tuning
+DATASHEET_CONFIG := datasheet/vco_datasheet.toml
+DATASHEET_CORNERS := tt,ss_hot,ff_hot
+DATASHEET_JOBS ?= 3
+AFTER_EN_STOP := 2e-6
+
+.PHONY: datasheet-runs datasheet-top datasheet-waves datasheet-tuning datasheet-plots
+
+datasheet-runs: venv seq
+	$(MAKE) --no-print-directory datasheet-top
+	$(MAKE) --no-print-directory datasheet-waves
+	$(MAKE) --no-print-directory datasheet-tuning
+
+# The top run only has to write its decks. It fails on the open row wake_frequency, so its
+# verdict is ignored and the next step fails instead when a deck is missing.
+datasheet-top:
+	-signoff sim -j 2 --out $(DATASHEET_TOP) signoff/vco.toml top --corner tt --samples 0
+
+# Run 1 again with waveforms: 150 ns in the low band, and 2 us in both bands (about 45 min each)
+datasheet-waves:
+	$(VENV_PYTHON) -m cuyra.datasheet $(DATASHEET_TOP)/spec/top/tt_band_0/run.sp \
+	  $(DATASHEET_TOP)/spec/top/tt_band_0/waves.sp --stop 150e-9 --data waves.txt
+	for band in 0 1; do \
+	  $(VENV_PYTHON) -m cuyra.datasheet $(DATASHEET_TOP)/spec/top/tt_band_$$band/run.sp \
+	    $(DATASHEET_TOP)/spec/top/tt_band_$$band/after_en.sp --stop $(AFTER_EN_STOP) \
+	    --data after_en.txt || exit 1; \
+	done
+	status=0; pids=; \
+	for deck in tt_band_0/waves tt_band_0/after_en tt_band_1/after_en; do \
+	  (cd $(DATASHEET_TOP)/spec/top/$$(dirname $$deck) && \
+	   SPICE_USERINIT_DIR=$(CURDIR)/$(DATASHEET_TOP)/spice \
+	   ngspice -b $$(basename $$deck).sp > $$(basename $$deck).log 2>&1) & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+datasheet-tuning:
+	signoff sim -j $(DATASHEET_JOBS) --out $(DATASHEET_TUNING) $(DATASHEET_CONFIG) tuning \
+	  --corner $(DATASHEET_CORNERS) --at band=0,1 --samples 0
+
+datasheet-plots: venv
+	$(VENV_PYTHON) scripts/plot_tuning.py $(DATASHEET_TUNING) doc/tuning_curves.png
+	$(VENV_PYTHON) scripts/plot_startup.py $(DATASHEET_TOP)/spec/top/tt_band_0 doc/startup.png
+	$(VENV_PYTHON) scripts/plot_frequency_after_en.py $(DATASHEET_TOP) doc/frequency_after_en.png

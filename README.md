@@ -58,12 +58,12 @@ The IREF pin sits at the gate voltage of the mirror unit (one nfet_01v8 of W = 4
 
 ## Results
 
-All figures below come from `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` through `.ci/run` in a clean clone on 2026-12-24, at commit 907b9f0 (CI took 1796 s on 8 cores), and again at commits 75daf16 (1512 s) and a3e3cdb (1669 s) with every figure the same. vco_core is simulated from its layout (Magic's extraction, capacitance only, fingers joined as described under Layout), and the other blocks (bias, buffer, sequencer, inductor models) from their schematics with the wire-load estimates of the routes between blocks in blocks/vco_top.spice. The phase-noise model is not built, so no figure comes from a model. Rows marked "own" are the project's.
+All figures below come from `signoff run signoff/vco.toml` and `signoff run signoff/vco_core.toml` through `.ci/run` in a clean clone on 2026-12-24, at commit 907b9f0 (CI took 1796 s on 8 cores), and again at commits 75daf16 (1512 s) and a3e3cdb (1669 s) with every figure the same. vco_core is simulated from its layout (Magic's extraction, capacitance only, fingers joined as described under Layout), and the other blocks (bias, buffer, sequencer, inductor models) from their schematics with the wire-load estimates of the routes between blocks in blocks/vco_top.spice. Rows marked (*) are newer than those runs: they come from `signoff sim signoff/vco.toml model kgain --corner tt,ss_hot,ss_cold,ff_hot --samples 0` and `signoff sim signoff/vco.toml seq_flow seq_tb seq_reset --corner tt` on 2026-12-24, and the whole sign-off has not been run with them yet. The phase noise is the model's (cuyra/phase_noise.py), fed by .ac and .noise runs of the extracted core at each corner, and ngspice has no periodic noise analysis, so it is an estimate from .noise. Rows marked "own" are the project's.
 
 | Row | Limit | tt, low band | tt, high band | Worst over corners | Status |
 |---|---|---|---|---|---|
 | band cover margin | 0 MHz or more | 32.7 MHz | 183.8 MHz | 32.7 MHz (tt, low band) | met |
-| phase noise at 1 MHz | -104 dBc/Hz or better | | | | model not built |
+| phase noise at 1 MHz (model, estimate from .noise) | -104 dBc/Hz or better | -116.5 dBc/Hz | -112.0 dBc/Hz | -112.0 dBc/Hz (tt, high band) | met (*) |
 | start-up t90 | 100 ns or less | 31.8 ns | 31.8 ns | 49.1 ns (ss_cold, high band) | met |
 | start-up t90, 10 mismatch samples | 100 ns or less | | | 31.9 ns (tt, high band, sample 8) | met |
 | loop gain k | 2.5 or more at ss_hot | | | 2.65 (ss_hot, high band) | met |
@@ -74,7 +74,11 @@ All figures below come from `signoff run signoff/vco.toml` and `signoff run sign
 | frequency at code 1, mid VTUNE | within 4% of centre at tt | +3.48% | +2.93% | | met |
 | READY after 90% swing | 0 ns or more | 43.9 ns | 43.9 ns | 26.9 ns (ss_cold, high band) | met |
 | envelope ripple | 5% or less | 0.04% | 0.15% | 0.15% (tt, high band) | met |
-| model swing agreement | 20% or less | | | | model not built |
+| model swing agreement | 20% or less | 23.3% | 25.4% | 27.0% (ss_cold, high band) | open (*) |
+| sequencer bench failures | 0 | 0 | | | met (*) |
+| sequencer outputs unknown after reset | 0 | 0 | | | met (*) |
+| sequencer routing violations (stock flow) | 0 | 0 | | | met (*) |
+| sequencer slack, slow and fast corners (5% derate) | 0 ns or more | 0.559 ns, 0.098 ns | | | met (*) |
 | EN to READY (own) | 100 ns or less | 75.7 ns | 75.7 ns | 76.0 ns (ss_cold, high band) | met |
 | tail current after fast charge (own) | 3% or less | 0.18% | 0.41% | 1.73% (ff_hot, high band) | met |
 | tail current after fast charge, mismatch (own) | 3% or less | | | 1.07% (tt, low band, sample 2) | met |
@@ -89,7 +93,22 @@ All figures below come from `signoff run signoff/vco.toml` and `signoff run sign
 | varactor reference headroom (own) | 0.25 V or more | 0.56 V | 0.56 V | 0.27 V (ss_cold) | met |
 | wake-up buffer peaking (own) | 1 dB or less | 0 dB | 0 dB | 0 dB (every corner) | met |
 
-Drawing the core added about 0.32 pF across the tank and 0.3 pF on S, so the fixed tank MIM was removed and C_S made smaller (doc/notes/tank-wiring-capacitance.md). The frequency after READY misses at every corner but ff_hot because the reference settles only after FC falls at the slow corners (doc/notes/varbias-ss-hot-wake.md, four attempts). It stays open in `signoff/pending` with the parts not built yet (the model, the sequencer's bench, reset test and flow, the model-moving fault and the logic fault) and the long run's claim, and the vco run ends SIGNOFF OPEN. signoff/vco_core.toml (DRC, LVS, the core-alone row, the layout fault and the tail's BAND slip) ends SIGNOFF PASS. That BAND slip is planted in vco_core's schematic, and since the core is simulated from its layout the loop_gain row of signoff/vco.toml no longer gets a figure under it, so that entry is a listed miss in signoff/pending. The buffer's power-down pull-up on the wrong rail is caught by powerdown_current. The 2.5 us run is recorded in doc/longrun.md.
+Drawing the core added about 0.32 pF across the tank and 0.3 pF on S, so the fixed tank MIM was removed and C_S made smaller (doc/notes/tank-wiring-capacitance.md). The frequency after READY misses at every corner but ff_hot because the reference settles only after FC falls at the slow corners (doc/notes/varbias-ss-hot-wake.md, four attempts). It stays open in `signoff/pending` with the model's swing agreement (doc/notes/model-swing.md), the datasheet and the long run's claim, and the vco run ends SIGNOFF OPEN. signoff/vco_core.toml (DRC, LVS, the core-alone row, the layout fault and the tail's BAND slip) ends SIGNOFF PASS. That BAND slip is planted in vco_core's schematic, and since the core is simulated from its layout the loop_gain row of signoff/vco.toml no longer gets a figure under it, so that entry is a listed miss in signoff/pending. The buffer's power-down pull-up on the wrong rail is caught by powerdown_current. The 2.5 us run is recorded in doc/longrun.md.
+
+## Phase-noise model
+
+`cuyra/phase_noise.py` is the noise-factor analysis of Tasic, Serdijn and Long, "Spectral Analysis of Phase Noise in Bipolar LC-Oscillators" (Section IV, directly coupled case of Section IV-G), with MOS channel noise in place of shot noise. The model bench (`cuyra/model.py`) simulates at the corner it is called at: R_TK and C_TOT from an AC run of the whole VCO's tank at its operating point, gm from the pair copy's DC transfer (benches/pair_copy.spice, shared with kgain), the pair's drain noise at f0, the tail's noise current into a pinned common source at 2, 4 and 6 f0, and the varactor gates' noise at 1 MHz, all from .noise with the sparse solver. L = 4kT G_TK F |Z|^2 / v_S^2 with F = 1 + F_pair + F_tail, plus the FM term K^2 S_vg / (2 df^2) of the gate network, where K is the steepest slope of the code's small-signal tuning curve. It takes the worst of every trim code at both VTUNE ends.
+
+| Figure (worst point) | tt, low band | tt, high band |
+|---|---|---|
+| pn_dbc, all four terms | -116.5 dBc/Hz | -112.0 dBc/Hz |
+| three terms (tank, pair, tail) | -120.9 dBc/Hz | -117.6 dBc/Hz |
+| FM term of the gate network | -118.5 dBc/Hz | -113.3 dBc/Hz |
+| F_pair, F_tail | 1.34, 1.24 | 1.26, 0.72 |
+| K_VCO, steepest over the codes | 838 MHz/V | 1518 MHz/V |
+| swing_err_pct | 23.3% | 25.4% |
+
+The worst phase noise over the four corners is -112.0 dBc/Hz (tt, high band), from the run named above the results table. The FM term of the gate network is the largest single term in the high band.
 
 ## Layout
 
