@@ -27,7 +27,7 @@ The varactor gates are AC coupled to the tank and biased from a reference referr
 
 ## Getting started
 
-The project needs the `signoff` command (the sign-off tool installed on the design machines), ngspice, Yosys with read_slang, Python 3.11 and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the list of open items in `signoff/pending`.
+The project needs the `signoff` command (the sign-off tool installed on the design machines), ngspice, Yosys with read_slang, Magic, netgen, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (CI takes /opt/orfs/flow when it is unset), Python 3.11 and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the list of open items in `signoff/pending`.
 
 ```
 make typical   # builds the sequencer netlist and the drawn core, runs the whole VCO at tt in both bands
