@@ -286,13 +286,18 @@ def point_code(text):
     return int(value)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def bench_parser(description):
+    """Options shared by the command benches that simulate the whole VCO."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--top", type=Path, default=ROOT / TOP)
     parser.add_argument("--harness", type=Path, default=ROOT / HARNESS)
     parser.add_argument("--load", type=Path, default=ROOT / LOAD)
     parser.add_argument("--sequencer", type=Path, default=ROOT / SEQUENCER)
-    options = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    options = bench_parser(__doc__).parse_args(argv)
 
     try:
         band = float(setting("SIGNOFF_BAND"))

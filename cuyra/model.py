@@ -1,14 +1,13 @@
 """Phase-noise model bench: block simulations at one corner, then cuyra.phase_noise."""
 
-import argparse
 import math
 import re
 import sys
 from pathlib import Path
 
 from cuyra import phase_noise
-from cuyra.cover import (BenchError, FLOP_SET, DONE_NETS, ROOT, TOP, HARNESS, LOAD, SEQUENCER,
-                         deck_text, prepare, run_ngspice, setting, STOP)
+from cuyra.cover import (BenchError, FLOP_SET, ROOT, TOP, HARNESS, LOAD, STOP, bench_parser,
+                         deck_text, prepare, run_ngspice, setting)
 from cuyra.measure import MeasurementError, envelope, read_wrdata
 
 PAIR_COPY = "benches/pair_copy.spice"
@@ -283,12 +282,8 @@ def swing_points(estimates, inputs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--top", type=Path, default=ROOT / TOP)
-    parser.add_argument("--harness", type=Path, default=ROOT / HARNESS)
-    parser.add_argument("--load", type=Path, default=ROOT / LOAD)
+    parser = bench_parser(__doc__)
     parser.add_argument("--pair", type=Path, default=ROOT / PAIR_COPY)
-    parser.add_argument("--sequencer", type=Path, default=ROOT / SEQUENCER)
     options = parser.parse_args(argv)
 
     try:

@@ -1,6 +1,5 @@
 """Tuning curves: frequency against VTUNE for every trim code, measured as the cover bench does."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -31,11 +30,7 @@ def run_point(workdir, code, index, vtune, vdd, files, flops):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--top", type=Path, default=cover.ROOT / cover.TOP)
-    parser.add_argument("--harness", type=Path, default=cover.ROOT / cover.HARNESS)
-    parser.add_argument("--load", type=Path, default=cover.ROOT / cover.LOAD)
-    parser.add_argument("--sequencer", type=Path, default=cover.ROOT / cover.SEQUENCER)
+    parser = cover.bench_parser(__doc__)
     parser.add_argument("--points", type=int, default=POINTS)
     options = parser.parse_args(argv)
 
