@@ -27,6 +27,11 @@ let yim = imag(ytank)
 meas ac f0 when yim=0
 set f0_value = "$&f0"
 
+* S node with the core powered down
+* While the pair switches, its sources see only the filter, and the filter has to
+* peak at 2 f0 there to hold the summed current steady. The biased pair adds about
+* 35 mS and an inductive path through the tank to S, which reads 20% high.
+alter VEN dc=0
 alter ITANK acmag=0
 alter IS acmag=1
 ac lin 601 2.5e9 10e9

@@ -12,8 +12,8 @@ XTAIL T VG PU SBANDB VSS vco_tail
 XISB1 BAND VSS VSS VDDA VDDA SBANDB sky130_fd_sc_hd__inv_1
 
 * C_S: with ind_tail, resonant at 2 f0 in each band
-XCSF S VSS sky130_fd_pr__cap_mim_m3_1 W=26 L=26 mult=1  $ 1.35 pF: S resonance near 2 f0 with the pair, the tank and the drawn wiring (0.3 pF)
-XCSB S SX sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 mult=1  $ +1.7 pF in the low band: 5.0 GHz
+XCSF S VSS sky130_fd_pr__cap_mim_m3_1 W=16.4 L=16.4 mult=1  $ 0.54 pF: with the pair off and the drawn wiring, S resonates at 1.03 x 2 f0 (high band)
+XCSB S SX sky130_fd_pr__cap_mim_m3_1 W=24.6 L=24.6 mult=1  $ +1.2 pF in the low band: 1.03 x 2 f0 there too
 XMSB SX SBANDB VSS VSS sky130_fd_pr__nfet_01v8 W=240 L=0.15 nf=120 ad=34.8 as=34.8 pd=419 ps=419  $ about 2 ohm against 18 ohm of 1.8 pF at 5 GHz
 XRSB SX BAND VSS sky130_fd_pr__res_high_po W=0.35 L=30  $ idle bias
 .ends vco_core

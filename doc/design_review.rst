@@ -185,3 +185,85 @@ those runs, 10 to 14 from the reviewer.
      - project rows gate_noise_p and gate_noise_n (gatenoise
        bench, 4 nV/rtHz at most) at every corner. The model's fourth term
        comes with the model
+
+Review of the tail filter change
+--------------------------------
+
+The model's swing missed the transient swing by up to 27% because the
+filter at S resonated below 2 f0 while the VCO oscillated, although the
+tailfilter bench, which read S with the pair biased, put it on 2 f0
+(doc/notes/model-swing.md). C_S was resized and the benches now read S with
+the core powered down. A fresh reviewer read the specification, the plan and
+a description of the change and worked hand cases and reduced ngspice decks
+of its own (an ideal-capacitor tank, a 200 um pair, an ideal tail source),
+not the project's netlists. The first finding below is the one that started
+the change, the others are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Read with the pair biased, S resonated at 1.00 of 2 f0 at tt. With
+       the pair off it resonated at 0.90 (low band) and 0.875 (high band), and
+       in oscillation the rest of S presented 11.6 - j18.3 ohm at 2 f0. The
+       pair drew 3.55 mA of 2 f0 current against 4.88 mA DC, and its
+       fundamental was 1.28 times (2/pi) I_TAIL, so swing_err_pct read 18.8
+       to 27.0%.
+     - breaks model_swing
+     - C_S of 0.54 pF fixed and 1.2 pF switched, and S read with
+       the core powered down (1.044 and 1.046 at tt).
+     - locked row model_swing (13.9% and 12.4% at tt) and project
+       rows tail_filter and core_tail_filter at every corner
+   * - With S on resonance, all the 2 f0 noise current that passes the tail
+       inductor reaches the pair, where the mistuned C_S used to shunt part
+       of it. In the reduced decks the folded tail noise rose by 2.6 to
+       6.4 dB.
+     - product margin (a few tenths of a dB in all)
+     - None. The model's tail term already takes the noise current into a
+       pinned S from a copy of the tail and its inductor, which does not
+       depend on C_S, so it counts all of that current.
+     - phase_noise, whose F_tail did not move with the change
+       (1.24 and 0.72 at tt)
+   * - The lower swing and the pair's larger share of the 2 f0 current make
+       the oscillator itself about 2 to 3 dB noisier in the reduced decks,
+       and the model does not show the part that comes at equal swing.
+     - product margin
+     - None. The model's swing is still 12 to 16% below the transient swing,
+       so it stays on the safe side there, and the worst estimate
+       (-112.0 dBc/Hz) is 8 dB inside the limit. ngspice has no periodic
+       noise analysis to check the remainder.
+     - stated here and in the datasheet
+   * - The 0.9 to 1.1 window catches a wrong tail inductor only beyond about
+       +32% or -12%. At +25% (0.625 nH) the reduced decks read 0.916, and
+       only the swing agreement fails (24.8%).
+     - measurement only
+     - None in the window. A detuned filter lets 2 f0 current through again,
+       so model_swing fails with it. The planted 0.75 nH fault reads 0.854
+       and 0.859 on tail_filter and 21.6% and 21.5% on model_swing at tt.
+     - locked row model_swing, the fault tail_inductor_value
+   * - The change's hand figures do not close with 0.5 nH, 5.4 pF and the
+       stated C_S unless about 0.69 pF of parasitic sits at S.
+     - documentation
+     - The figures are simulated, not derived. The benches print the tank
+       frequency (code 1, mid VTUNE) and the S resonance they divide.
+     - tailfilter and core_tail benches (f0 and fs)
+   * - The plan's swing budget of 0.5 to 0.65 V peak differential does not
+       hold. The transient swing is 0.90 V at tt in the low band and the
+       model's is 0.67 to 0.83 V, so the pair's gates go higher at ff_hot
+       than the budget assumed.
+     - product margin (oxide)
+     - None. The gate-oxide voltage is measured at every corner on every
+       device that sees the swing.
+     - project row oxide_stress (1.98 V at most)
+   * - The powered-down reading includes the pair's off-state source and
+       overlap capacitance and leaves out its on-state gate capacitance, so
+       it sits 2.5 to 5.7% below the resonance of the network alone.
+     - measurement only
+     - The rows are stated as the resonance of S with the core powered down,
+       the pair present. That is the reading that the swing agreement was
+       tuned against.
+     - the rows' descriptions in signoff/vco.toml and signoff/vco_core.toml

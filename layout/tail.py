@@ -49,12 +49,11 @@ def draw(lib):
     ports = {}
 
     # capacitors: C_S under S, C_big under T
-    for x, y, size in ((0.5, 0.0, 29.4), (34.4, 5.0, 26.0), (63.9, 0.0, 30.0),
+    for x, y, size in ((5.3, 0.0, 24.6), (34.4, 14.6, 16.4), (63.9, 0.0, 30.0),
                        (94.9, 0.0, 30.0), (125.9, 0.0, 30.0)):
         mim(cell, x, YC + y, size, size)
     rect(cell, "met3", 31.7, YC - 0.2, RIGHT, YC + 30.2)
-    rect(cell, "met3", 60.4, YC + 30.2, 64.1, YC + 31.2)  # capm.2b: no gap beside the taller XCSF
-    rect(cell, "met4", 29.7, YC + 5.2, 34.8, YC + 29.205)
+    rect(cell, "met4", 28.0, YC + 15.0, 35.5, YC + 24.2)
     rect(cell, "met4", 64.095, YC + 0.195, 155.705, YC + 29.805)
 
     # S and T pins
