@@ -7,8 +7,11 @@ DATASHEET_CONFIG := datasheet/vco_datasheet.toml
 DATASHEET_CORNERS := tt,ss_hot,ff_hot
 DATASHEET_JOBS ?= 3
 AFTER_EN_STOP := 2e-6
+# the model bench's folders of the last whole sign-off run
+PHASE_NOISE_RUN ?= build/signoff/vco/spec/model
 
-.PHONY: datasheet-runs datasheet-top datasheet-waves datasheet-tuning datasheet-plots
+.PHONY: datasheet-runs datasheet-top datasheet-waves datasheet-tuning datasheet-plots \
+	results-tables
 
 datasheet-runs: venv seq
 	$(MAKE) --no-print-directory datasheet-top
@@ -45,3 +48,13 @@ datasheet-plots: venv
 	$(VENV_PYTHON) scripts/plot_tuning.py $(DATASHEET_TUNING) doc/tuning_curves.png
 	$(VENV_PYTHON) scripts/plot_startup.py $(DATASHEET_TOP)/spec/top/tt_band_0 doc/startup.png
 	$(VENV_PYTHON) scripts/plot_frequency_after_en.py $(DATASHEET_TOP) doc/frequency_after_en.png
+	$(VENV_PYTHON) scripts/plot_phase_noise.py $(PHASE_NOISE_RUN) doc/phase_noise.png
+
+# Results tables of doc/datasheet.md and README.md from one run's values.csv:
+#   make results-tables VALUES=build/signoff/vco/spec/values.csv RUN="signoff run in ..., commit ..."
+# VALUES may also name vco_core's values.csv, and NOT_RUN lists rows absent from the run.
+results-tables: venv
+	@test -n "$(VALUES)" -a -n "$(RUN)" || \
+	  { echo 'usage: make results-tables VALUES=path RUN="text" [NOT_RUN=row,row]'; exit 1; }
+	$(VENV_PYTHON) scripts/results_tables.py $(VALUES) --run "$(RUN)" \
+	  $(if $(NOT_RUN),--not-run $(NOT_RUN))

@@ -1,10 +1,10 @@
 import re
-import sys
 import time
 from pathlib import Path
 
 import pytest
 
+from conftest import command_bench
 from cuyra import cover
 
 FLOPS_CASE = Path(__file__).parent / "cases" / "seq" / "flops.spice"
@@ -45,26 +45,7 @@ sys.exit(1 if mode == "exit" else 0)
 
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
-    bin_folder = tmp_path / "bin"
-    bin_folder.mkdir()
-    fake = bin_folder / "ngspice"
-    fake.write_text(FAKE_NGSPICE.format(python=sys.executable))
-    fake.chmod(0o755)
-
-    for name in ("header.spice", "cells.spice", "top.spice", "harness.spice", "load.spice"):
-        (tmp_path / name).write_text(f"* {name}\n")
-    (tmp_path / "seq.spice").write_text(FLOPS_CASE.read_text())
-
-    monkeypatch.setenv("PATH", f"{bin_folder}:/usr/bin:/bin")
-    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
-    monkeypatch.setenv("SIGNOFF_BAND", "0")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    arguments = ["--top", str(tmp_path / "top.spice"), "--harness", str(tmp_path / "harness.spice"),
-                 "--load", str(tmp_path / "load.spice"), "--sequencer", str(tmp_path / "seq.spice")]
-    return tmp_path, arguments
+    return tmp_path, command_bench(tmp_path, monkeypatch, FAKE_NGSPICE)
 
 
 def figures(text):

@@ -1,6 +1,6 @@
 # Datasheet plots
 
-The datasheet shows three plots of the whole VCO: the tuning curves of every trim code, the start-up from EN with the sequencer's outputs, and the frequency over the first 2 us after EN. In every one vco_core is simulated from its extracted layout (Magic's netlist, capacitance only, fingers joined) and the other blocks (bias, buffer, sequencer cells, inductor models) from their schematics. No plot comes from a model.
+The datasheet shows three plots of the whole VCO and one of the phase-noise model. The tuning curves of every trim code, the start-up from EN with the sequencer's outputs and the frequency over the first 2 us after EN are simulations in which vco_core is its extracted layout (Magic's netlist, capacitance only, fingers joined) and the other blocks (bias, buffer, sequencer cells, inductor models) are their schematics. The phase noise against offset is the model's, evaluated on the figures of the model bench's run. The datasheet's electrical table and the README's results table are written from one sign-off run by `make results-tables`.
 
 The runs are too long for CI and are repeated by make. The PNGs are committed together with the scripts that draw them.
 
@@ -14,9 +14,10 @@ make datasheet-plots   # seconds; fails if a run's output is missing
 | datasheet-top | `signoff sim signoff/vco.toml top --corner tt` | the top decks (run.sp) of both bands |
 | datasheet-waves | run 1 of each top deck again (`python3 -m cuyra.datasheet`): 150 ns in the low band, 2 us in both bands | waves.txt, after_en.txt |
 | datasheet-tuning | `signoff sim datasheet/vco_datasheet.toml tuning --corner tt,ss_hot,ff_hot --at band=0,1` | tuning.csv in each run folder |
-| datasheet-plots | scripts/plot_tuning.py, scripts/plot_startup.py, scripts/plot_frequency_after_en.py | doc/tuning_curves.png, doc/startup.png, doc/frequency_after_en.png |
+| datasheet-plots | scripts/plot_tuning.py, scripts/plot_startup.py, scripts/plot_frequency_after_en.py, scripts/plot_phase_noise.py | doc/tuning_curves.png, doc/startup.png, doc/frequency_after_en.png, doc/phase_noise.png |
+| results-tables | scripts/results_tables.py on `VALUES` (one or more values.csv) with `RUN` naming the run | the generated blocks of doc/datasheet.md and README.md |
 
-The runs go to `build/datasheet` unless `DATASHEET_DIR` is given. The top run ends with a failed verdict because the open row wake_frequency misses, so its exit status is ignored and the next step fails if a deck is missing.
+The runs go to `build/datasheet` unless `DATASHEET_DIR` is given. The phase-noise plot reads the model bench's folders of a whole sign-off run (`build/signoff/vco/spec/model` unless `PHASE_NOISE_RUN` is given). The top run ends with a failed verdict because the open row wake_frequency misses, so its exit status is ignored and the next step fails if a deck is missing.
 
 ## Tuning curves
 
@@ -25,6 +26,8 @@ The runs go to `build/datasheet` unless `DATASHEET_DIR` is given. The top run en
 The `tuning` bench (cuyra/tuning.py) runs the cover bench's deck at 7 VTUNE points from 0.2 V to VDDA - 0.2 V for each trim code. Every point is an offset pass followed by a 20 ns run with the varactor gates started on their oscillating mean, and the frequency is read from 12 to 20 ns, exactly as the band_cover row reads its two ends. The bench prints one figure per point (f_c1_v3_mhz is code 1 at the fourth point) and writes tuning.csv into its run folder. A point that fails is reported, the others still run, and the bench exits with 1.
 
 The grey band in each panel is the specified range. The curves flatten above about 1.1 V at every code because the varactors are then fully on one side of their C-V curve, so most of the tuning happens in the lower two thirds of VTUNE.
+
+The tuning curves are not drawn yet. The datasheet-tuning run below has written no tuning.csv so far, so doc/tuning_curves.png is pending and the datasheet refers to it ahead of the run.
 
 ## Start-up
 
@@ -45,6 +48,20 @@ The same run 1, stretched to 2 us, in both bands. The frequency is the mean over
 
 Note that the frequency is still falling at 2 us in both bands (by about 0.1% from 100 ns to 2 us in band 0 and 0.17% in band 1), so "settled" here means the end of this run and not a final value. This is the gate drift recorded in doc/longrun.md, whose run from settled gates ended at 2585.5 MHz and 3209.2 MHz at 2.5 us.
 
+## Phase noise
+
+![Phase noise against offset](phase_noise.png)
+
+`scripts/plot_phase_noise.py` evaluates the model's own functions (cuyra/phase_noise.py) from 10 kHz to 10 MHz at the worst point that the model bench names in its command.log, in both bands at tt. The tank, pair and tail terms are rebuilt from the printed R_TK, C_TOT, I_TAIL, F_pair and F_tail, with the temperature from the run's header.spice. The FM term takes the gate noise spectrum that the bench writes for that point (gate_spectrum_c<code>_<lo|hi>.txt, 5 points a decade) and the worst code's tuning gain. The script fails unless the rebuilt point gives the bench's printed pn_dbc, pn3_dbc and pn_fm_dbc at 1 MHz within 0.03 dB. The printed figures round to 4 or 5 digits and the worst code's K to whole MHz/V (or 0.1 MHz/V when it is also the steepest code), so the rebuilt curve matches the bench to about 0.01 dB and not exactly.
+
+The picture in the project is drawn from build/dev/corners/spec/model (`signoff sim signoff/vco.toml model kgain --corner tt,ss_hot,ss_cold,ff_hot --samples 0`, 2026-12-24 14:19 UTC), which is the design before the change of C_S now under way. It will be redrawn from the next whole run.
+
+## Results tables
+
+`scripts/results_tables.py` reads the rows of signoff/vco.toml (with its included limits) and signoff/vco_core.toml, the open items in signoff/pending and the grouping in datasheet/results_rows.toml, and rewrites the block between the results markers in doc/datasheet.md and in README.md. Every row of the configurations must be in a group or on the omit list, every group must have a value at every corner, band and sample that its rows are run at, and a row on the open items list is shown as open whatever its figures. A missing file or marker, a garbled number or a row without a value stops the script with exit 1 before either file is written. A row known to be absent from the run (for example one whose bench did not exist yet) must be named with `NOT_RUN`, and it is shown as "not run".
+
+The source column follows the bench. The model bench's rows are "model", rows of a bench whose cells (or whose deck and its project includes) hold vco_core or vco_top are "extracted layout", the benches of the buffer, the inductors and the sequencer's cells are "schematic", and the benches with no corners (the sequencer's RTL bench, reset test and flow) are "RTL/flow".
+
 ## Runs
 
 | Date (UTC) | Run | Folder | Time | Result |
@@ -54,5 +71,9 @@ Note that the frequency is still falling at 2 us in both bands (by about 0.1% fr
 | 2026-12-24 11:01 | tuning bench without `--at band=0,1` | build/helper_plots/tuning_probe | seconds | failed: $SIGNOFF_BAND is not set, because no row sweeps band for this bench; the target now passes `--at band=0,1` |
 | 2026-12-24 11:03 | tuning bench at tt, band 0 only | build/helper_plots/tuning_smoke | 920 s on 1 core (28 points) | passed; same numbers as the full run below |
 | 2026-12-24 13:56 | datasheet-tuning | build/helper_plots/datasheet/tuning | running | |
+| 2026-12-24 15:36 | `scripts/plot_phase_noise.py build/dev/corners/spec/model doc/phase_noise.png` | build/dev/corners/spec/model/tt_band_0, tt_band_1 | 1.3 s on 1 core | passed; -116.52 and -111.95 dBc/Hz at 1 MHz (three terms -120.90 and -117.61, FM -118.49 and -113.33), the bench's own figures |
+| 2026-12-24 15:37 | `scripts/results_tables.py build/signoff/vco/spec/values.csv` with no rows named absent | build/helper_ds (copies of both files) | under 1 s | failed as it should, exit 1: row phase_noise has no value in the run; the copies were left unchanged |
+| 2026-12-24 15:37 | `make results-tables VALUES=build/signoff/vco/spec/values.csv RUN=... NOT_RUN=...` (ten rows: the model's three, the sequencer's five, wake_buffer_peaking, and core_tail_filter, which is vco_core's and lives in a values.csv that this run did not write) | build/signoff/vco/spec/values.csv | under 1 s | passed; 54 lines: 37 met, 4 open, 2 stretch rows missed, 11 not run. The tables in doc/datasheet.md and README.md are this run's until the next CI run |
 
-The plots were drawn by `make datasheet-plots DATASHEET_DIR=build/helper_plots/datasheet`.
+The start-up and frequency-after-EN plots were drawn by `make datasheet-plots DATASHEET_DIR=build/helper_plots/datasheet`. The phase-noise plot and the results tables were made by the commands in the last three rows, because the tuning plot that datasheet-plots draws first has no run yet.
+
