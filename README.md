@@ -1,6 +1,6 @@
 # cuyra-tank
 
-A dual-band NMOS LC VCO on SKY130 for the serializer clock of a burst-mode optical line terminal. It covers 2.40 to 2.60 GHz (BAND = 0) and 3.00 to 3.25 GHz (BAND = 1), sleeps between bursts and must reach 90% of its swing within 100 ns of EN. A tail inductor resonates with the capacitance at the pair's common source at twice the oscillation frequency, so bias noise near 2 f0 cannot fold into phase noise. The capacitance at that node switches with BAND, so the filter follows 2 f0 in both bands.
+A dual-band NMOS LC VCO on SKY130 for the serializer clock of a burst-mode optical line terminal. It covers 2.40 to 2.60 GHz (BAND = 0) and 3.00 to 3.25 GHz (BAND = 1), sleeps between bursts and must reach 90% of its swing within 100 ns of EN. A large capacitor at the tail mirror's drain shunts the mirror's noise near 2 f0, and a tail inductor from there to the pair's common source resonates with the capacitance at that node at twice the oscillation frequency. The common source then sees a high impedance at 2 f0, so the pair's summed current stays steady and the switching pair does not load the tank. The capacitance at the common source switches with BAND, so the filter follows 2 f0 in both bands.
 
 ```
              VDDA

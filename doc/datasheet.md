@@ -1,6 +1,6 @@
 # cuyra-tank datasheet
 
-cuyra-tank is a dual-band NMOS LC VCO for SKY130, delivered as hard IP for the serializer clock of a burst-mode optical line terminal. It covers 2.40 to 2.60 GHz with BAND low and 3.00 to 3.25 GHz with BAND high, powers down between bursts and reaches 90% of its swing within 100 ns of EN. The clock leaves through a CML buffer that drives the clock pair of a CML divider. A tail inductor resonates with the capacitance at the pair's common source at twice the oscillation frequency, and that capacitance switches with BAND, so noise of the tail mirror near 2 f0 is kept out of the phase noise in both bands.
+cuyra-tank is a dual-band NMOS LC VCO for SKY130, delivered as hard IP for the serializer clock of a burst-mode optical line terminal. It covers 2.40 to 2.60 GHz with BAND low and 3.00 to 3.25 GHz with BAND high, powers down between bursts and reaches 90% of its swing within 100 ns of EN. The clock leaves through a CML buffer that drives the clock pair of a CML divider. A large capacitor shunts the tail mirror's noise near 2 f0, and a tail inductor resonates with the capacitance at the pair's common source at twice the oscillation frequency, so the common source sees a high impedance there and the pair's summed current stays steady. That capacitance switches with BAND, so the filter follows 2 f0 in both bands.
 
 ## Block diagram
 
@@ -150,7 +150,7 @@ READY rises 10 REFCLK cycles after the synchronised EN, which is 70 to 77 ns aft
 
 ![Tuning curves](tuning_curves.png)
 
-The tuning curves (frequency against VTUNE for every trim code, both bands, tt, ss_hot and ff_hot) come from the `tuning` bench with vco_core from its extracted layout and the other blocks from their schematics. The run that draws them is still pending and the picture above is not in the project yet (Datasheet plots, Runs).
+The tuning curves (frequency against VTUNE for every trim code, both bands, tt, ss_hot and ff_hot) come from the `tuning` bench with vco_core from its extracted layout and the other blocks from their schematics, run by `make datasheet-tuning` on 2026-12-24 into build/ds_final/tuning (Datasheet plots, Runs). Each point is read from a 20 ns run with the varactor gates started on their oscillating mean, as the band cover row reads its ends. At tt, code 1 runs from 2265 to 2605 MHz in the low band and from 2655 to 3249 MHz in the high band. The curves flatten above about 1.1 V, so most of the tuning happens in the lower two thirds of VTUNE.
 
 At tt with code 1 and VTUNE = VDDA/2 the VCO runs +3.48% above the low band's centre and +2.93% above the high band's, in the run of the electrical table. The model run of the Phase noise section gives a steepest small-signal tuning gain of 838 MHz/V in the low band and 1518 MHz/V in the high band at tt (code 0, the least capacitance).
 
@@ -160,7 +160,7 @@ Slow supply changes move the frequency by 100 MHz/V or less, because the varacto
 
 ![Start-up from EN](startup.png)
 
-The picture is run 1 of the top bench at tt in the low band (code 1, VTUNE = VDDA/2, 1 mV initial imbalance), with vco_core from its extracted layout and the other blocks and the sequencer's cells from their schematics. It comes from the datasheet-top and datasheet-waves runs of 2026-12-24 in build/helper_plots/datasheet/top (Datasheet plots, Runs). The swing reaches 90% 31.9 ns after EN against the final 1.90 Vppd across the tank.
+The picture is run 1 of the top bench at tt in the low band (code 1, VTUNE = VDDA/2, 1 mV initial imbalance), with vco_core from its extracted layout and the other blocks and the sequencer's cells from their schematics. It comes from the datasheet-top and datasheet-waves runs of 2026-12-24 in build/ds_final/top (Datasheet plots, Runs). The swing reaches 90% 32.1 ns after EN against the final 1.69 Vppd across the tank, and it steps up by about 4% when HOLD falls at READY.
 
 ## Frequency after EN
 
@@ -170,10 +170,10 @@ The same run stretched to 2 us in both bands, from the same runs as the start-up
 
 | Band | While HOLD is high | 10 ns after READY | Last 200 ns | Within 0.2% from |
 |---|---|---|---|---|
-| 0 | 2617 to 2642 MHz | 2593.8 MHz | 2591.4 MHz | 79.5 ns |
-| 1 | 3262 to 3310 MHz | 3228.8 MHz | 3223.2 MHz | 80.6 ns |
+| 0 | 2591 to 2616 MHz | 2567.8 MHz | 2565.0 MHz | 79.1 ns |
+| 1 | 3224 to 3272 MHz | 3190.8 MHz | 3187.9 MHz | 80.1 ns |
 
-Note that the frequency is still drifting down at 2 us (about 0.1% from 100 ns to 2 us in the low band, 0.17% in the high band), because the varactors rectify the swing and their gates settle slowly.
+Note that the frequency is still drifting down at 2 us (by 0.12% from 100 ns to 2 us in the low band and 0.09% in the high band), because the varactors rectify the swing and their gates settle slowly.
 
 ## Phase noise
 
@@ -181,7 +181,7 @@ Note that the frequency is still drifting down at 2 us (about 0.1% from 100 ns t
 
 Phase noise comes from the model, which is a noise-factor analysis after Tasic, Serdijn and Long, "Spectral Analysis of Phase Noise in Bipolar LC-Oscillators" (Section IV), with MOS channel noise in place of shot noise. Its inputs are .ac and .noise runs of the whole VCO at each corner, with vco_core from its extracted layout. ngspice has no periodic noise analysis, so every phase-noise figure here is an estimate from .noise. The model adds the tank, pair and tail terms (the tail's noise folded from 2, 4 and 6 f0) and the FM term of the varactor gate network, and takes the worst over every trim code at both VTUNE ends.
 
-The picture shows each term at that worst point (code 0 at VTUNE = 1.6 V in both bands) from 10 kHz to 10 MHz. It is drawn by scripts/plot_phase_noise.py from the model run of 2026-12-24 14:19 UTC in build/dev/corners (`signoff sim signoff/vco.toml model kgain --corner tt,ss_hot,ss_cold,ff_hot --samples 0`). That run is of the design before the change of C_S that is under way, and the picture will be redrawn from the new run.
+The picture shows each term at that worst point (code 0 at VTUNE = 1.6 V in both bands) from 10 kHz to 10 MHz. It is drawn by scripts/plot_phase_noise.py from the model run of 2026-12-24 15:34 UTC in build/dev/model_new (`signoff sim signoff/vco.toml model --corner tt --samples 0`, vco_core from its extracted layout).
 
 | Figure at 1 MHz, tt | Low band | High band |
 |---|---|---|

@@ -5,7 +5,7 @@ The datasheet shows three plots of the whole VCO and one of the phase-noise mode
 The runs are too long for CI and are repeated by make. The PNGs are committed together with the scripts that draw them.
 
 ```
-make datasheet-runs    # about 75 min on 3 cores
+make datasheet-runs    # about 70 min on 3 cores
 make datasheet-plots   # seconds; fails if a run's output is missing
 ```
 
@@ -27,13 +27,13 @@ The `tuning` bench (cuyra/tuning.py) runs the cover bench's deck at 7 VTUNE poin
 
 The grey band in each panel is the specified range. The curves flatten above about 1.1 V at every code because the varactors are then fully on one side of their C-V curve, so most of the tuning happens in the lower two thirds of VTUNE.
 
-The tuning curves are not drawn yet. The datasheet-tuning run below has written no tuning.csv so far, so doc/tuning_curves.png is pending and the datasheet refers to it ahead of the run.
+The picture is drawn from the run of 2026-12-24 16:21 UTC in build/ds_final/tuning, after the change of C_S.
 
 ## Start-up
 
 ![Start-up from EN](startup.png)
 
-This is run 1 of the top bench (code 1, VTUNE = VDDA/2, start-up from EN with the sequencer's cells) at tt in the low band. `signoff sim` writes the deck, and `cuyra.datasheet` rewrites it to run only run 1 with a wrdata of the tank nodes, EN, FC, HOLD and READY. The envelope is half the peak-to-peak of each whole cycle, and the 90% mark is taken against the mean swing of the last 20 ns of the same run (1.90 Vppd). It reads 31.9 ns after EN, against 31.8 ns from the top bench's post-processing, which takes the final swing from the settled run and EN at 0.15 ns.
+This is run 1 of the top bench (code 1, VTUNE = VDDA/2, start-up from EN with the sequencer's cells) at tt in the low band. `signoff sim` writes the deck, and `cuyra.datasheet` rewrites it to run only run 1 with a wrdata of the tank nodes, EN, FC, HOLD and READY. The envelope is half the peak-to-peak of each whole cycle, and the 90% mark is taken against the mean swing of the last 20 ns of the same run (1.69 Vppd). It reads 32.1 ns after EN, against 32.0 ns from the top bench's post-processing, which takes the final swing from the settled run and EN at 0.15 ns.
 
 ## Frequency after EN
 
@@ -43,10 +43,10 @@ The same run 1, stretched to 2 us, in both bands. The frequency is the mean over
 
 | Band | While HOLD is high | 10 ns after READY | Last 200 ns | Within 0.2% from |
 |---|---|---|---|---|
-| 0 | 2617 to 2642 MHz | 2593.8 MHz | 2591.4 MHz | 79.5 ns |
-| 1 | 3262 to 3310 MHz | 3228.8 MHz | 3223.2 MHz | 80.6 ns |
+| 0 | 2591 to 2616 MHz | 2567.8 MHz | 2565.0 MHz | 79.1 ns |
+| 1 | 3224 to 3272 MHz | 3190.8 MHz | 3187.9 MHz | 80.1 ns |
 
-Note that the frequency is still falling at 2 us in both bands (by about 0.1% from 100 ns to 2 us in band 0 and 0.17% in band 1), so "settled" here means the end of this run and not a final value. This is the gate drift recorded in doc/longrun.md, whose run from settled gates ended at 2585.5 MHz and 3209.2 MHz at 2.5 us.
+Note that the frequency is still falling at 2 us in both bands (by 0.12% from 100 ns to 2 us in band 0 and 0.09% in band 1), so "settled" here means the end of this run and not a final value. This is the gate drift recorded in doc/longrun.md, whose run from settled gates (before the change of C_S) ended at 2585.5 MHz and 3209.2 MHz at 2.5 us.
 
 ## Phase noise
 
@@ -54,7 +54,7 @@ Note that the frequency is still falling at 2 us in both bands (by about 0.1% fr
 
 `scripts/plot_phase_noise.py` evaluates the model's own functions (cuyra/phase_noise.py) from 10 kHz to 10 MHz at the worst point that the model bench names in its command.log, in both bands at tt. The tank, pair and tail terms are rebuilt from the printed R_TK, C_TOT, I_TAIL, F_pair and F_tail, with the temperature from the run's header.spice. The FM term takes the gate noise spectrum that the bench writes for that point (gate_spectrum_c<code>_<lo|hi>.txt, 5 points a decade) and the worst code's tuning gain. The script fails unless the rebuilt point gives the bench's printed pn_dbc, pn3_dbc and pn_fm_dbc at 1 MHz within 0.03 dB. The printed figures round to 4 or 5 digits and the worst code's K to whole MHz/V (or 0.1 MHz/V when it is also the steepest code), so the rebuilt curve matches the bench to about 0.01 dB and not exactly.
 
-The picture in the project is drawn from build/dev/corners/spec/model (`signoff sim signoff/vco.toml model kgain --corner tt,ss_hot,ss_cold,ff_hot --samples 0`, 2026-12-24 14:19 UTC), which is the design before the change of C_S now under way. It will be redrawn from the next whole run.
+The picture in the project is drawn from build/dev/model_new/spec/model (`signoff sim signoff/vco.toml model --corner tt --samples 0`, 2026-12-24 15:34 UTC), after the change of C_S. Its figures at 1 MHz are those of the model run before the change, because C_S enters none of the model's terms.
 
 ## Results tables
 
@@ -70,10 +70,16 @@ The source column follows the bench. The model bench's rows are "model", rows of
 | 2026-12-24 10:53 | datasheet-waves | build/helper_plots/datasheet/top/spec/top/tt_band_* | 1985 s on 3 cores (150 ns run 3 min, 2 us runs 33 min each) | all three finished, ngspice exit 0 |
 | 2026-12-24 11:01 | tuning bench without `--at band=0,1` | build/helper_plots/tuning_probe | seconds | failed: $SIGNOFF_BAND is not set, because no row sweeps band for this bench; the target now passes `--at band=0,1` |
 | 2026-12-24 11:03 | tuning bench at tt, band 0 only | build/helper_plots/tuning_smoke | 920 s on 1 core (28 points) | passed; same numbers as the full run below |
-| 2026-12-24 13:56 | datasheet-tuning | build/helper_plots/datasheet/tuning | running | |
+| 2026-12-24 13:56 | datasheet-tuning | build/helper_plots/datasheet/tuning | stopped | the session ended before it wrote tuning.csv; not used |
 | 2026-12-24 15:36 | `scripts/plot_phase_noise.py build/dev/corners/spec/model doc/phase_noise.png` | build/dev/corners/spec/model/tt_band_0, tt_band_1 | 1.3 s on 1 core | passed; -116.52 and -111.95 dBc/Hz at 1 MHz (three terms -120.90 and -117.61, FM -118.49 and -113.33), the bench's own figures |
 | 2026-12-24 15:37 | `scripts/results_tables.py build/signoff/vco/spec/values.csv` with no rows named absent | build/helper_ds (copies of both files) | under 1 s | failed as it should, exit 1: row phase_noise has no value in the run; the copies were left unchanged |
 | 2026-12-24 15:37 | `make results-tables VALUES=build/signoff/vco/spec/values.csv RUN=... NOT_RUN=...` (ten rows: the model's three, the sequencer's five, wake_buffer_peaking, and core_tail_filter, which is vco_core's and lives in a values.csv that this run did not write) | build/signoff/vco/spec/values.csv | under 1 s | passed; 54 lines: 37 met, 4 open, 2 stretch rows missed, 11 not run. The tables in doc/datasheet.md and README.md are this run's until the next CI run |
+| 2026-12-24 15:40 | `make datasheet-tuning DATASHEET_DIR=build/ds_final`, after the change of C_S | build/ds_final/tuning | 1841 s on 3 cores | passed, exit 0; 168 points, none failed |
+| 2026-12-24 15:59 | `scripts/plot_phase_noise.py build/dev/model_new/spec/model doc/phase_noise.png`, after the change of C_S (model run of `signoff sim signoff/vco.toml model --corner tt` at 15:34) | build/dev/model_new/spec/model/tt_band_0, tt_band_1 | seconds | passed; -116.52 and -111.95 dBc/Hz at 1 MHz (three terms -120.90 and -117.61, FM -118.49 and -113.33), the bench's own figures |
+| 2026-12-24 16:10 | `make datasheet-top DATASHEET_DIR=build/ds_final`, after the change of C_S | build/ds_final/top | part of the 1982 s below | decks written; verdict failed on wake_frequency (+0.28%, +0.39%), as expected |
+| 2026-12-24 16:14 | `make datasheet-waves DATASHEET_DIR=build/ds_final` | build/ds_final/top/spec/top/tt_band_* | 1982 s with the top run before it, on 3 cores | all three finished, exit 0 |
+| 2026-12-24 16:21 | `scripts/plot_tuning.py build/ds_final/tuning doc/tuning_curves.png` | build/ds_final/tuning | seconds | passed; at tt code 1 spans 2265.5 to 2604.5 MHz (low band) and 2655.4 to 3248.8 MHz (high band) |
+| 2026-12-24 16:43 | `scripts/plot_startup.py` and `scripts/plot_frequency_after_en.py` on build/ds_final | build/ds_final/top | seconds | passed; 90% swing 32.1 ns and READY 75.6 ns after EN; settled 2565.0 and 3187.9 MHz, within 0.2% from 79.1 and 80.1 ns |
 
-The start-up and frequency-after-EN plots were drawn by `make datasheet-plots DATASHEET_DIR=build/helper_plots/datasheet`. The phase-noise plot and the results tables were made by the commands in the last three rows, because the tuning plot that datasheet-plots draws first has no run yet.
+The start-up and frequency-after-EN plots were first drawn by `make datasheet-plots DATASHEET_DIR=build/helper_plots/datasheet` and then redrawn from build/ds_final after the change of C_S. The tuning plot, the phase-noise plot and the results tables were made by the commands in their rows.
 
