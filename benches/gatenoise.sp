@@ -16,6 +16,11 @@ VVTUNE vtune_cmd 0 {vdd/2} ac 1
 .nodeset v(xdut.xseq.x_25_.a_543_47#)=0 v(xdut.xseq.x_25_.a_761_289#)={vddd}
 .nodeset v(xdut.xseq.x_25_.a_1108_47#)={vddd} v(xdut.xseq.x_25_.a_1283_21#)=0
 
+* The sparse solver's default pivoting can lose the gate filter (24 nV/rtHz at
+* ff_hot instead of 3.6), so pivots are taken only above a tenth of the column's
+* largest entry.
+.options pivrel=0.1
+
 .control
 * KLU gives wrong .noise results, so the sparse solver is selected
 option sparse

@@ -33,6 +33,6 @@ Each attempt below was read from `signoff sim -j 4 --out build/c_top signoff/vco
 
 Attempt 2 was dropped because the wake-up buffer's output peaked by 6.5 dB near 500 MHz with HOLD high (closed-loop response from REF, AC run at tt). With the feedback from VB the switch and the 7.2 pF of the filter sit inside the loop.
 
-Attempt 4 was dropped as well. With its larger precharge switches the gatenoise bench read 23.9 nV/rtHz on each gate at ff_hot, against 3.9 nV/rtHz with the switches of attempt 3 (`signoff sim -j 1 --out build/gn signoff/vco.toml gatenoise --corner ff_hot --samples 0`, schematic). Doubling either the NMOS or the PMOS half alone gave the same 23.9 nV/rtHz, while the operating point of the gates, VB and DRIVE did not move, so we have not found the cause. The circuit keeps attempt 3, whose buffer shows no peaking at any corner (wakebuf bench).
+Attempt 4 was dropped as well. With its larger precharge switches the gatenoise bench read 23.9 nV/rtHz on each gate at ff_hot, against 3.9 nV/rtHz with the switches of attempt 3 (`signoff sim -j 1 --out build/gn signoff/vco.toml gatenoise --corner ff_hot --samples 0`, schematic). Doubling either the NMOS or the PMOS half alone gave the same 23.9 nV/rtHz, while the operating point of the gates, VB and DRIVE did not move, so we had not found the cause. The same 23.9 nV/rtHz came back later in the model bench from a numerical fault of the sparse solver's pivoting, which `.options pivrel=0.1` removes (doc/notes/noise-pivoting.md), so this figure was probably not the circuit's either. Attempt 4 was not run again. The circuit keeps attempt 3, whose buffer shows no peaking at any corner (wakebuf bench).
 
 At tt and ff_hot the row is met. At the slow corners the whole chain waits for VG, and the gates get only the HOLD phase (about 17 ns time constant for 44 ns) to close an error of several hundred millivolts. A hold path strong enough to finish in time loads the tank by about 10%, so the swing would step past 90% at READY. The fix needs the reference to settle well inside FC at ss, for example a reference current taken from the diode's unfiltered gate, or a faster VG fast charge. The rows wake_frequency and wake_frequency_mismatch stay open.
