@@ -80,6 +80,7 @@ The source column follows the bench. The model bench's rows are "model", rows of
 | 2026-12-24 16:14 | `make datasheet-waves DATASHEET_DIR=build/ds_final` | build/ds_final/top/spec/top/tt_band_* | 1982 s with the top run before it, on 3 cores | all three finished, exit 0 |
 | 2026-12-24 16:21 | `scripts/plot_tuning.py build/ds_final/tuning doc/tuning_curves.png` | build/ds_final/tuning | seconds | passed; at tt code 1 spans 2265.5 to 2604.5 MHz (low band) and 2655.4 to 3248.8 MHz (high band) |
 | 2026-12-24 16:43 | `scripts/plot_startup.py` and `scripts/plot_frequency_after_en.py` on build/ds_final | build/ds_final/top | seconds | passed; 90% swing 32.1 ns and READY 75.6 ns after EN; settled 2565.0 and 3187.9 MHz, within 0.2% from 79.1 and 80.1 ns |
+| 2026-12-24 18:30 | `scripts/results_tables.py` on the two values.csv of .ci/run at commit d4b5922 (copied to build/ci_values) | build/ci_values | under 1 s | passed; 54 lines: 49 met, 1 stretch met, 2 stretch lines missed (the start-up stretch goal of 40 ns, 3 of its 8 values above it, worst 53.8 ns at ss_cold in the high band), 2 open (wake_frequency and its mismatch row). The tables in doc/datasheet.md and README.md are this run's |
 
 The start-up and frequency-after-EN plots were first drawn by `make datasheet-plots DATASHEET_DIR=build/helper_plots/datasheet` and then redrawn from build/ds_final after the change of C_S. The tuning plot, the phase-noise plot and the results tables were made by the commands in their rows.
 
