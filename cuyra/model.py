@@ -370,6 +370,7 @@ def main(argv=None):
     print(f"vn_gn_nv = {math.sqrt(values['s_gn']) * 1e9:.3f}")
     print(f"vn_ref_nv = {math.sqrt(values['s_vb']) * 1e9:.3f}")
     print(f"kvco_mhz_per_v = {max(p['k_vco'] for p in inputs.values()) / 1e6:.1f}")
+    print(f"kvco_worst_mhz_per_v = {point['k_vco'] / 1e6:.4f}")
     for (code, end), (model, transient, error) in sorted(swings.items()):
         print(f"swing c{code}_{end}: model {model:.4f} V, transient {transient:.4f} V, "
               f"{error:.2f}%")

@@ -27,7 +27,7 @@ LIMIT_DBC = -104
 AGREEMENT_DB = 0.03
 
 FIGURES = ("pn_dbc", "pn3_dbc", "pn_fm_dbc", "f_tank", "f_pair", "f_tail", "rtk_ohm", "ctot_pf",
-           "itail_ma", "kvco_mhz_per_v")
+           "itail_ma", "kvco_worst_mhz_per_v")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(\w+) = (\S+)$", re.M)
 WORST = re.compile(r"^worst point c(\d)_(lo|hi)$", re.M)
@@ -66,15 +66,6 @@ def read_run(folder):
     code, end = int(worst[0][0]), worst[0][1]
     figures = read_figures(text, log_path)
 
-    # K of the worst code is printed on its point line in whole MHz/V, and the steepest
-    # over the codes with one decimal; the finer one is used when both are the same code's
-    point_line = re.search(rf"^c{code}_{end}: pn .* K ({NUMBER}) MHz/V$", text, re.M)
-    if not point_line:
-        raise MeasurementError(f"{log_path}: no point line for c{code}_{end}")
-    k_vco = float(point_line[1])
-    if abs(figures["kvco_mhz_per_v"] - k_vco) < 0.5:
-        k_vco = figures["kvco_mhz_per_v"]
-
     temp, vdd = TEMP.findall(header), VDD.findall(header)
     if len(temp) != 1 or len(vdd) != 1:
         raise MeasurementError(f"{header_path}: needs one .temp and one vdd parameter")
@@ -82,7 +73,7 @@ def read_run(folder):
     spectrum = read_wrdata(folder / f"gate_spectrum_c{code}_{end}.txt", ["s_gate"])
     return {
         "folder": folder, "code": code, "end": end, "temp": float(temp[0]), "vdd": float(vdd[0]),
-        "figures": figures, "k_vco": k_vco * 1e6,
+        "figures": figures, "k_vco": figures["kvco_worst_mhz_per_v"] * 1e6,
         "offset": spectrum["time"], "s_gate": spectrum["s_gate"],
     }
 

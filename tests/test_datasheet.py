@@ -470,7 +470,10 @@ def test_phase_noise_plot_draws_both_bands(tmp_path):
         (band / "command.log").read_text().replace("ctot_pf = 2.0000\n", "")), "ctot_pf"),
     (lambda band: (band / "command.log").write_text(
         (band / "command.log").read_text().replace("worst point c1_lo", "worst point c2_lo")),
-     "no point line for c2_lo"),
+     "gate_spectrum_c2_lo.txt: no such file"),
+    (lambda band: (band / "command.log").write_text(
+        (band / "command.log").read_text().replace("kvco_worst_mhz_per_v", "kvco_any_mhz_per_v")),
+     "kvco_worst_mhz_per_v"),
     # a point that the printed figures do not rebuild
     (lambda band: (band / "command.log").write_text(
         (band / "command.log").read_text().replace("f_tail = 0.4125", "f_tail = 0.8250")),

@@ -7,7 +7,7 @@ pair noise 4e-22 A^2/Hz, tail noise 1e-22, 2e-22 and 3e-22 A^2/Hz at 2, 4 and 6 
 gate noise 1e-18 + 4e-12 / f V^2/Hz and K 800 MHz/V in band 0, and the same with
 R_TK 300 ohm, C_TOT 1.2 pF, I_TAIL 3.5 mA and K 1200 MHz/V in band 1. The steepest
 code is printed as 1000 and 1500 MHz/V, so a reader that takes it in place of the
-worst code's K is off by about 1.9 dB in the FM term.
+worst point's own K is off by about 1.9 dB in the FM term.
 """
 
 import sys
@@ -62,6 +62,7 @@ def command_log(band):
         f"ctot_pf = {values['c_total'] * 1e12:.4f}",
         f"itail_ma = {values['i_tail'] * 1e3:.4f}",
         f"kvco_mhz_per_v = {POINTS[band]['steepest'] / 1e6:.1f}",
+        f"kvco_worst_mhz_per_v = {values['k_vco'] / 1e6:.4f}",
         "swing_err_pct = 10.00",
     ]) + "\n"
 

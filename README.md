@@ -104,6 +104,8 @@ Drawing the core added about 0.32 pF across the tank and 0.3 pF on S, so the fix
 
 `cuyra/phase_noise.py` is the noise-factor analysis of Tasic, Serdijn and Long, "Spectral Analysis of Phase Noise in Bipolar LC-Oscillators" (Section IV, directly coupled case of Section IV-G), with MOS channel noise in place of shot noise. The model bench (`cuyra/model.py`) simulates at the corner it is called at: R_TK and C_TOT from an AC run of the whole VCO's tank at its operating point, gm from the pair copy's DC transfer (benches/pair_copy.spice, shared with kgain), the pair's drain noise at f0, the tail's noise current into a pinned common source at 2, 4 and 6 f0, and the varactor gates' noise at 1 MHz, all from .noise with the sparse solver and strict pivoting (doc/notes/noise-pivoting.md). L = 4kT G_TK F |Z|^2 / v_S^2 with F = 1 + F_pair + F_tail, plus the FM term K^2 S_vg / (2 df^2) of the gate network, where K is the steepest slope of the code's small-signal tuning curve. It takes the worst of every trim code at both VTUNE ends.
 
+The figures below are the model bench's at tt in the sign-off run named above the results table (commit d4b5922). They come from the model, fed by .ac and .noise runs with vco_core from its extracted layout.
+
 | Figure (worst point) | tt, low band | tt, high band |
 |---|---|---|
 | pn_dbc, all four terms | -116.5 dBc/Hz | -112.0 dBc/Hz |
