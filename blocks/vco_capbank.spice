@@ -1,5 +1,5 @@
 * Band and trim MIM banks with their switches, AC-coupled varactors
-.subckt vco_capbank TANKP TANKN BAND TRIM0 TRIM1 VTUNE VG PU FC HOLD VDDA VSS
+.subckt vco_capbank TANKP TANKN BAND TRIM0 TRIM1 VTUNE VGD PU FC HOLD VDDA VSS
 
 * local switch drivers: each switch idles with its channel at VDDA when off
 XIB1 BAND VSS VSS VDDA VDDA BANDB sky130_fd_sc_hd__inv_1
@@ -49,5 +49,5 @@ XMVP VTUNE GP VTUNE VSS sky130_fd_pr__nfet_01v8 W=540 L=0.5 nf=270 ad=78 as=78 p
 XMVN VTUNE GN VTUNE VSS sky130_fd_pr__nfet_01v8 W=540 L=0.5 nf=270 ad=78 as=78 pd=940 ps=940
 
 * gate bias, referred to VSS
-XVB GP GN VB VG PU FC HOLD VDDA VSS vco_varbias
+XVB GP GN VB VGD PU FC HOLD VDDA VSS vco_varbias
 .ends vco_capbank

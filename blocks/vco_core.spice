@@ -3,9 +3,9 @@
 .include blocks/vco_tail.spice
 .include blocks/vco_capbank.spice
 .include blocks/vco_varbias.spice
-.subckt vco_core TANKP TANKN S T VG PU FC HOLD BAND TRIM0 TRIM1 VTUNE VDDA VSS
+.subckt vco_core TANKP TANKN S T VG VGD PU FC HOLD BAND TRIM0 TRIM1 VTUNE VDDA VSS
 XPAIR TANKP TANKN S VSS vco_pair
-XBANK TANKP TANKN BAND TRIM0 TRIM1 VTUNE VG PU FC HOLD VDDA VSS vco_capbank
+XBANK TANKP TANKN BAND TRIM0 TRIM1 VTUNE VGD PU FC HOLD VDDA VSS vco_capbank
 XTAIL T VG PU SBANDB VSS vco_tail
 
 * band drivers for the source node

@@ -2,10 +2,10 @@
 .include build/seq/vco_seq.spice
 .subckt vco_top VDDA VDDD VSS EN REFCLK IREF BAND TRIM1 TRIM0 VTUNE OUTP OUTN READY
 XLD TANKP TANKN VDDA ind_diff
-XCORE TANKP TANKN S T VG PU FC HOLD BAND TRIM0 TRIM1 VTUNE VDDA VSS vco_core
+XCORE TANKP TANKN S T VG VGD PU FC HOLD BAND TRIM0 TRIM1 VTUNE VDDA VSS vco_core
 XLT S T ind_tail
 XBUF TANKP TANKN OUTP OUTN VG PU VDDA VSS vco_buf
-XBIAS IREF VG FC HOLD PU VDDA VSS vco_bias
+XBIAS IREF VG VGD FC HOLD PU VDDA VSS vco_bias
 XSEQ REFCLK EN PU FC HOLD READY VDDD VSS vco_seq
 
 * wire load estimates, 0.1 fF/um of metal 3 to 5 over the routes between the blocks
@@ -15,6 +15,7 @@ CWTN TANKN VSS 12f
 CWS S VSS 8f
 CWT T VSS 8f
 CWVG VG VSS 25f
+CWVGD VGD VSS 25f
 CWPU PU VSS 40f
 CWFC FC VSS 15f
 CWHOLD HOLD VSS 15f
