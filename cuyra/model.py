@@ -61,8 +61,9 @@ def tail_frequencies():
     return sorted(phase_noise.tail_weights())
 
 
-def point_commands(code, vtune, full, spectrum_file):
-    """Control lines of one point: resonance always, the noise runs at the tuning ends."""
+def point_commands(code, vtune, full, spectrum_file=None):
+    """Control lines of one point: resonance always, the noise runs if full, and the
+    gates' noise spectrum if a file is named for it."""
     label = f"code={code} vtune={vtune:.4f}"
     lines = [
         "",
@@ -113,23 +114,25 @@ def point_commands(code, vtune, full, spectrum_file):
             f"let s_{name} = onoise_spectrum^2",
             f"set s_{name} = \"$&s_{name}\"",
         ]
-    lines += [
-        f"noise v(gavg) vnoiseref dec {SPECTRUM_PER_DECADE} {SPECTRUM_START:g} {SPECTRUM_STOP:g}",
-        "* a sweep leaves its integrated noise as the current plot, the spectrum is the one before",
-        "setplot previous",
-        "let s_gate_spectrum = onoise_spectrum^2",
-        f"wrdata {spectrum_file} s_gate_spectrum",
-        "echo \"model point " + label + " "
-        + " ".join(f"{field}=${field}" for field in POINT_FIELDS) + "\"",
-    ]
+    if spectrum_file is not None:
+        sweep = f"dec {SPECTRUM_PER_DECADE} {SPECTRUM_START:g} {SPECTRUM_STOP:g}"
+        lines += [
+            f"noise v(gavg) vnoiseref {sweep}",
+            "* a sweep leaves its integrated noise as the current plot, the spectrum is the one"
+            " before",
+            "setplot previous",
+            "let s_gate_spectrum = onoise_spectrum^2",
+            f"wrdata {spectrum_file} s_gate_spectrum",
+        ]
+    lines.append("echo \"model point " + label + " "
+                 + " ".join(f"{field}=${field}" for field in POINT_FIELDS) + "\"")
     return lines
 
 
-def small_signal_deck(vdd, header, netlist, flops, spectrum_files, top=ROOT / TOP,
-                      harness=ROOT / HARNESS, load=ROOT / LOAD, pair=ROOT / PAIR_COPY):
-    """One deck for a band: the tuning curves, and the model's blocks at both ends of each code."""
-    grid = vtune_grid(vdd)
-    lines = ["model: tank, pair, tail and gate noise at the operating point"]
+def deck_start(title, header, netlist, flops, top, harness, load, pair):
+    """Includes, the whole VCO held at its operating point with the pair and tail copies,
+    and the control lines up to the pair copy's gm."""
+    lines = [title]
     lines += [f'.include "{path}"' for path in (header, netlist, top, harness, load, pair)]
     lines += [
         "",
@@ -180,20 +183,38 @@ def small_signal_deck(vdd, header, netlist, flops, spectrum_files, top=ROOT / TO
         "echo \"model pair gm=$&gm_dc vs=$&vs_dc\"",
         "alterparam vs_pin=$&vs_dc",
     ]
+    return lines
+
+
+def small_signal_deck(vdd, header, netlist, flops, spectrum_files, top=ROOT / TOP,
+                      harness=ROOT / HARNESS, load=ROOT / LOAD, pair=ROOT / PAIR_COPY):
+    """One deck for a band: the tuning curves, and the model's blocks at both ends of each code."""
+    grid = vtune_grid(vdd)
+    lines = deck_start("model: tank, pair, tail and gate noise at the operating point", header,
+                       netlist, flops, top, harness, load, pair)
     for code in CODES:
         for index, vtune in enumerate(grid):
             end = "lo" if index == 0 else "hi" if index == len(grid) - 1 else None
-            spectrum = spectrum_files.get((code, end), "")
-            lines += point_commands(code, vtune, end is not None, spectrum)
+            lines += point_commands(code, vtune, end is not None, spectrum_files.get((code, end)))
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse_output(text, vdd):
-    """Pair figures, tuning curves and the end points from the deck's echo lines."""
+def steepest_deck(steepest, header, netlist, flops, top=ROOT / TOP, harness=ROOT / HARNESS,
+                  load=ROOT / LOAD, pair=ROOT / PAIR_COPY):
+    """The model's blocks of each code at the VTUNE of its steepest tuning slope, {code: vtune}."""
+    lines = deck_start("model: tank, pair, tail and gate noise at the steepest tuning slopes",
+                       header, netlist, flops, top, harness, load, pair)
+    for code, vtune in sorted(steepest.items()):
+        lines += point_commands(code, vtune, True)
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_lines(text):
+    """The pair copy's figures and the tune and point lines, in order, from the echo lines."""
     pair = None
-    curves = {code: {} for code in CODES}
-    points = {}
+    found = []
     for kind, rest in LINE.findall(text):
         fields = dict(FIELD.findall(rest))
         values = {name: float(value) for name, value in fields.items()}
@@ -209,16 +230,27 @@ def parse_output(text, vdd):
         needed = {"code", "vtune", "fres"} | (set(POINT_FIELDS) if kind == "point" else set())
         if set(values) != needed:
             raise MeasurementError(f"model: garbled {kind} line '{rest}'")
+        if int(values["code"]) not in CODES:
+            raise MeasurementError(f"model: no trim code {int(values['code'])}")
+        found.append((kind, values))
+
+    if pair is None:
+        raise MeasurementError("model: no pair line in the ngspice output")
+    return pair, found
+
+
+def parse_output(text, vdd):
+    """Pair figures, tuning curves and the end points from the deck's echo lines."""
+    pair, found = read_lines(text)
+    curves = {code: {} for code in CODES}
+    points = {}
+    for kind, values in found:
         code = int(values["code"])
-        if code not in CODES:
-            raise MeasurementError(f"model: no trim code {code}")
         curves[code][values["vtune"]] = values["fres"]
         if kind == "point":
             end = "lo" if abs(values["vtune"] - VTUNE_MARGIN) < 1e-3 else "hi"
             points[(code, end)] = values
 
-    if pair is None:
-        raise MeasurementError("model: no pair line in the ngspice output")
     expected = len(vtune_grid(vdd))
     for code, curve in curves.items():
         if len(curve) != expected:
@@ -229,12 +261,36 @@ def parse_output(text, vdd):
     return pair, curves, points
 
 
-def tuning_gain(curve):
-    """Steepest slope of a tuning curve {vtune: frequency}, in Hz/V."""
+def parse_steepest(text, steepest):
+    """Points of the steepest-slope deck, {code: values}, exactly one at each {code: vtune}."""
+    _, found = read_lines(text)
+    points = {}
+    for kind, values in found:
+        code = int(values["code"])
+        if (kind != "point" or code not in steepest or code in points
+                or abs(values["vtune"] - steepest[code]) > 1e-4):
+            raise MeasurementError(f"model: unexpected {kind} line for code {code} at "
+                                   f"{values['vtune']:.4f} V")
+        points[code] = values
+    missing = [str(code) for code in sorted(steepest) if code not in points]
+    if missing:
+        raise MeasurementError(f"model: no steepest point for code {', '.join(missing)}")
+    return points
+
+
+def steepest_segment(curve):
+    """(low VTUNE, high VTUNE, slope in Hz/V) of the steepest step of a tuning curve
+    {vtune: frequency}. Of equal slopes the lowest VTUNE is taken."""
     voltages = sorted(curve)
     if len(voltages) < 2:
         raise MeasurementError("a tuning curve needs two points or more")
-    return max(abs(curve[b] - curve[a]) / (b - a) for a, b in zip(voltages, voltages[1:]))
+    steps = [(a, b, abs(curve[b] - curve[a]) / (b - a)) for a, b in zip(voltages, voltages[1:])]
+    return max(steps, key=lambda step: step[2])
+
+
+def tuning_gain(curve):
+    """Steepest slope of a tuning curve {vtune: frequency}, in Hz/V."""
+    return steepest_segment(curve)[2]
 
 
 def model_point(values, gm, k_vco):
@@ -286,6 +342,112 @@ def swing_points(estimates, inputs):
     return [worst] if largest == worst else [worst, largest]
 
 
+def model_runs(workdir, vdd, temp, header, netlist, flops, top=ROOT / TOP, harness=ROOT / HARNESS,
+               load=ROOT / LOAD, pair=ROOT / PAIR_COPY):
+    """Both small-signal decks of a band, and the model at each point.
+
+    The first deck gives the tuning curves and the points at both VTUNE ends, keyed
+    (code, end), whose FM term takes the code's steepest slope. The second gives each
+    code's point at the middle of its steepest step, keyed by code, with that step's
+    slope, which is the central difference there.
+    """
+    spectra = {(code, end): f"gate_spectrum_c{code}_{end}.txt" for code in CODES for end in ENDS}
+    deck = workdir / "model_small_signal.sp"
+    deck.write_text(small_signal_deck(vdd, header, netlist, flops, spectra, top, harness, load,
+                                      pair))
+    log = run_ngspice(deck, workdir)
+    pair_values, curves, points = parse_output(log.read_text(errors="replace"), vdd)
+    gm = pair_values["gm"]
+
+    inputs = {}
+    estimates = {}
+    for code in CODES:
+        k_vco = tuning_gain(curves[code])
+        for end in ENDS:
+            inputs[(code, end)] = model_point(points[(code, end)], gm, k_vco)
+            estimates[(code, end)] = phase_noise.estimate(inputs[(code, end)], OFFSET, temp)
+
+    # steepest step of each code
+    segments = {code: steepest_segment(curves[code]) for code in CODES}
+    steepest = {code: (low + high) / 2 for code, (low, high, _) in segments.items()}
+    deck = workdir / "model_steepest.sp"
+    deck.write_text(steepest_deck(steepest, header, netlist, flops, top, harness, load, pair))
+    log = run_ngspice(deck, workdir)
+    steep_points = parse_steepest(log.read_text(errors="replace"), steepest)
+    steep_inputs = {code: model_point(steep_points[code], gm, segments[code][2]) for code in CODES}
+    steep_estimates = {code: phase_noise.estimate(steep_inputs[code], OFFSET, temp)
+                       for code in CODES}
+
+    return {"pair": pair_values, "curves": curves, "points": points, "inputs": inputs,
+            "estimates": estimates, "steepest": steepest, "steep_points": steep_points,
+            "steep_inputs": steep_inputs, "steep_estimates": steep_estimates}
+
+
+def point_summary(result, point):
+    return (f"pn {result['pn_dbc']:.2f} dBc/Hz (three terms {result['pn3_dbc']:.2f}, "
+            f"FM {result['pn_fm_dbc']:.2f}), F {result['f']:.3f} (pair {result['f_pair']:.3f}, "
+            f"tail {result['f_tail']:.4f}), k {result['k']:.2f}, R_TK {point['r_tank']:.1f} ohm, "
+            f"C_TOT {point['c_total'] * 1e12:.3f} pF, I_TAIL {point['i_tail'] * 1e3:.3f} mA, "
+            f"K {point['k_vco'] / 1e6:.0f} MHz/V")
+
+
+def report(runs, swings):
+    """The bench's output lines: every point, then the figures of the worst ones."""
+    inputs, estimates, points = runs["inputs"], runs["estimates"], runs["points"]
+    lines = ["# phase noise at 1 MHz, an estimate from .noise (ngspice has no periodic noise)"]
+    for (code, end), result in sorted(estimates.items()):
+        lines.append(f"c{code}_{end}: {point_summary(result, inputs[(code, end)])}")
+    for code, result in sorted(runs["steep_estimates"].items()):
+        lines.append(f"c{code}_steep: VTUNE {runs['steepest'][code]:.4f} V, "
+                     f"{point_summary(result, runs['steep_inputs'][code])}")
+
+    # worst end, FM term with the steepest slope
+    worst = phase_noise.worst(estimates)
+    result = estimates[worst]
+    point = inputs[worst]
+    values = points[worst]
+    lines += [
+        f"worst point c{worst[0]}_{worst[1]}",
+        f"pn_dbc = {result['pn_dbc']:.2f}",
+        f"pn3_dbc = {result['pn3_dbc']:.2f}",
+        f"pn_fm_dbc = {result['pn_fm_dbc']:.2f}",
+        f"f_tank = {phase_noise.tank_factor():.3f}",
+        f"f_pair = {result['f_pair']:.4f}",
+        f"f_tail = {result['f_tail']:.4f}",
+        f"k_model = {result['k']:.3f}",
+        f"rtk_ohm = {point['r_tank']:.2f}",
+        f"ctot_pf = {point['c_total'] * 1e12:.4f}",
+        f"itail_ma = {point['i_tail'] * 1e3:.4f}",
+        f"vn_gate_nv = {math.sqrt(values['s_gate']) * 1e9:.3f}",
+        f"vn_gp_nv = {math.sqrt(values['s_gp']) * 1e9:.3f}",
+        f"vn_gn_nv = {math.sqrt(values['s_gn']) * 1e9:.3f}",
+        f"vn_ref_nv = {math.sqrt(values['s_vb']) * 1e9:.3f}",
+        f"kvco_mhz_per_v = {max(p['k_vco'] for p in inputs.values()) / 1e6:.1f}",
+        f"kvco_worst_mhz_per_v = {point['k_vco'] / 1e6:.4f}",
+    ]
+
+    # worst steepest step, every term at its VTUNE
+    steep = phase_noise.worst(runs["steep_estimates"])
+    lines += [
+        f"pn_kmax_dbc = {runs['steep_estimates'][steep]['pn_dbc']:.2f}",
+        f"pn_kmax_fm_dbc = {runs['steep_estimates'][steep]['pn_fm_dbc']:.2f}",
+        f"pn_kmax_code = {steep}",
+        f"pn_kmax_vtune_v = {runs['steepest'][steep]:.4f}",
+        f"kvco_kmax_mhz_per_v = {runs['steep_inputs'][steep]['k_vco'] / 1e6:.1f}",
+    ]
+
+    worst_swing = max(swings, key=lambda key: swings[key][2])
+    for (code, end), (model, transient, error) in sorted(swings.items()):
+        lines.append(f"swing c{code}_{end}: model {model:.4f} V, transient {transient:.4f} V, "
+                     f"{error:.2f}%")
+    lines += [
+        f"vs_model_v = {swings[worst_swing][0]:.4f}",
+        f"vs_tran_v = {swings[worst_swing][1]:.4f}",
+        f"swing_err_pct = {swings[worst_swing][2]:.2f}",
+    ]
+    return lines
+
+
 def main(argv=None):
     parser = bench_parser(__doc__)
     parser.add_argument("--pair", type=Path, default=ROOT / PAIR_COPY)
@@ -307,22 +469,9 @@ def main(argv=None):
             raise BenchError(f"{pair_file}: no such file")
         flops = prepare(workdir, header, netlist, top, harness, load, options.sequencer.resolve())
 
-        # small-signal runs
-        spectra = {(code, end): f"gate_spectrum_c{code}_{end}.txt" for code in CODES for end in ENDS}
-        deck = workdir / "model_small_signal.sp"
-        deck.write_text(small_signal_deck(vdd, header, netlist, flops, spectra, top, harness,
-                                          load, pair_file))
-        log = run_ngspice(deck, workdir)
-        pair, curves, points = parse_output(log.read_text(errors="replace"), vdd)
-        gm = pair["gm"]
-
-        inputs = {}
-        estimates = {}
-        for code in CODES:
-            k_vco = tuning_gain(curves[code])
-            for end in ENDS:
-                inputs[(code, end)] = model_point(points[(code, end)], gm, k_vco)
-                estimates[(code, end)] = phase_noise.estimate(inputs[(code, end)], OFFSET, temp)
+        runs = model_runs(workdir, vdd, temp, header, netlist, flops, top, harness, load,
+                          pair_file)
+        inputs, estimates = runs["inputs"], runs["estimates"]
 
         # transient swing of the whole VCO
         swings = {}
@@ -341,42 +490,7 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    print("# phase noise at 1 MHz, an estimate from .noise (ngspice has no periodic noise)")
-    for (code, end), result in sorted(estimates.items()):
-        point = inputs[(code, end)]
-        print(f"c{code}_{end}: pn {result['pn_dbc']:.2f} dBc/Hz (three terms "
-              f"{result['pn3_dbc']:.2f}, FM {result['pn_fm_dbc']:.2f}), F {result['f']:.3f} "
-              f"(pair {result['f_pair']:.3f}, tail {result['f_tail']:.4f}), k {result['k']:.2f}, "
-              f"R_TK {point['r_tank']:.1f} ohm, C_TOT {point['c_total'] * 1e12:.3f} pF, "
-              f"I_TAIL {point['i_tail'] * 1e3:.3f} mA, K {point['k_vco'] / 1e6:.0f} MHz/V")
-    worst = phase_noise.worst(estimates)
-    result = estimates[worst]
-    point = inputs[worst]
-    worst_swing = max(swings, key=lambda key: swings[key][2])
-    print(f"worst point c{worst[0]}_{worst[1]}")
-    print(f"pn_dbc = {result['pn_dbc']:.2f}")
-    print(f"pn3_dbc = {result['pn3_dbc']:.2f}")
-    print(f"pn_fm_dbc = {result['pn_fm_dbc']:.2f}")
-    print(f"f_tank = {phase_noise.tank_factor():.3f}")
-    print(f"f_pair = {result['f_pair']:.4f}")
-    print(f"f_tail = {result['f_tail']:.4f}")
-    print(f"k_model = {result['k']:.3f}")
-    print(f"rtk_ohm = {point['r_tank']:.2f}")
-    print(f"ctot_pf = {point['c_total'] * 1e12:.4f}")
-    print(f"itail_ma = {point['i_tail'] * 1e3:.4f}")
-    values = points[worst]
-    print(f"vn_gate_nv = {math.sqrt(values['s_gate']) * 1e9:.3f}")
-    print(f"vn_gp_nv = {math.sqrt(values['s_gp']) * 1e9:.3f}")
-    print(f"vn_gn_nv = {math.sqrt(values['s_gn']) * 1e9:.3f}")
-    print(f"vn_ref_nv = {math.sqrt(values['s_vb']) * 1e9:.3f}")
-    print(f"kvco_mhz_per_v = {max(p['k_vco'] for p in inputs.values()) / 1e6:.1f}")
-    print(f"kvco_worst_mhz_per_v = {point['k_vco'] / 1e6:.4f}")
-    for (code, end), (model, transient, error) in sorted(swings.items()):
-        print(f"swing c{code}_{end}: model {model:.4f} V, transient {transient:.4f} V, "
-              f"{error:.2f}%")
-    print(f"vs_model_v = {swings[worst_swing][0]:.4f}")
-    print(f"vs_tran_v = {swings[worst_swing][1]:.4f}")
-    print(f"swing_err_pct = {swings[worst_swing][2]:.2f}")
+    print("\n".join(report(runs, swings)))
     return 0
 
 

@@ -1,0 +1,1 @@
+* nothing: the stand-in VCO holds its own sources

@@ -104,6 +104,10 @@ Drawing the core added about 0.32 pF across the tank and 0.3 pF on S, so the fix
 
 `cuyra/phase_noise.py` is the noise-factor analysis of Tasic, Serdijn and Long, "Spectral Analysis of Phase Noise in Bipolar LC-Oscillators" (Section IV, directly coupled case of Section IV-G), with MOS channel noise in place of shot noise. The model bench (`cuyra/model.py`) simulates at the corner it is called at: R_TK and C_TOT from an AC run of the whole VCO's tank at its operating point, gm from the pair copy's DC transfer (benches/pair_copy.spice, shared with kgain), the pair's drain noise at f0, the tail's noise current into a pinned common source at 2, 4 and 6 f0, and the varactor gates' noise at 1 MHz, all from .noise with the sparse solver and strict pivoting (doc/notes/noise-pivoting.md). L = 4kT G_TK F |Z|^2 / v_S^2 with F = 1 + F_pair + F_tail, plus the FM term K^2 S_vg / (2 df^2) of the gate network, where K is the steepest slope of the code's small-signal tuning curve. It takes the worst of every trim code at both VTUNE ends.
 
+Taking the steepest slope at the VTUNE ends makes the FM term an upper bound, because the tuning curves are steepest near mid-range. The bench therefore also evaluates each code in the middle of its steepest step of the 9-point curve, with every term (tank, pair, tail and FM) taken there and K the slope of that step, and prints the worst of these as pn_kmax_dbc with its code and VTUNE (pn_kmax_code, pn_kmax_vtune_v). pn_dbc stays the worst end with the steepest K. The second point needs its own AC and .noise runs (model_steepest.sp in the run folder), which take about 16 s of CPU time for each band, next to about 80 s for the deck of the tuning curves and the ends.
+
+The bench's decks, parser and arithmetic are held by known answers in tests/test_model.py, which runs them through ngspice on an ideal stand-in for the VCO (tests/cases/model/).
+
 The figures below are the model bench's at tt in the sign-off run named above the results table (commit d4b5922). They come from the model, fed by .ac and .noise runs with vco_core from its extracted layout.
 
 | Figure (worst point) | tt, low band | tt, high band |
@@ -116,6 +120,8 @@ The figures below are the model bench's at tt in the sign-off run named above th
 | swing_err_pct | 13.9% | 12.4% |
 
 The worst phase noise over the four corners is -112.0 dBc/Hz (tt, high band), from the run named above the results table. The FM term of the gate network is the largest single term in the high band.
+
+At the steepest step, pn_kmax_dbc at tt is -117.1 dBc/Hz in the low band and -112.8 dBc/Hz in the high band, both for code 0 at VTUNE = 0.6375 V, where pn_dbc of the same run is -116.5 and -112.0 dBc/Hz. These come from a run of the model bench alone (`signoff sim signoff/vco.toml model --corner tt --samples 0`), with vco_core from its extracted layout.
 
 ## Layout
 
