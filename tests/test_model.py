@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from cuyra import model
+from cuyra.cover import BenchError
 from cuyra.measure import MeasurementError, read_wrdata
 
 CASE = Path(__file__).parent / "cases" / "model"
@@ -166,6 +167,19 @@ def test_report(case):
     assert figures["pn_kmax_code"] == "1"
     assert figures["pn_kmax_vtune_v"] == "1.1625"
     assert figures["kvco_kmax_mhz_per_v"] == "400.0"
+
+
+@pytest.mark.parametrize("damage", [
+    lambda text: text.split(".subckt vco_tail")[0],
+    lambda text: text.replace("VSG s_g 0 0.5", ""),
+], ids=["no_tail_copy", "no_common_source"])
+def test_damaged_stand_in_fails(tmp_path, damage):
+    pair = tmp_path / "pair.spice"
+    pair.write_text(damage((CASE / "pair.spice").read_text()))
+    none = CASE / "none.spice"
+    with pytest.raises(BenchError):
+        model.model_runs(tmp_path, VDD, TEMP, CASE / "header.spice", CASE / "vco.spice", [],
+                         none, none, none, pair)
 
 
 # steepest step
