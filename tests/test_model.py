@@ -12,6 +12,9 @@ VDD = 1.8
 TEMP = 27
 KT = 1.380649e-23 * 300.15
 
+# pytest.approx adds an absolute tolerance of 1e-12 unless told otherwise, which would
+# pass any noise density or capacitance, so every small figure is compared with abs=0.
+
 # tuning of the case, per code
 STEEPEST = {0: (0.6375, 300e6), 1: (1.1625, 400e6), 2: (0.2875, 350e6), 3: (1.5125, 250e6)}
 STEEP_FROM = {0: 0.55, 1: 1.075, 2: 0.2, 3: 1.425}
@@ -27,8 +30,7 @@ def tune_frequency(code, vtune):
 
 
 def tail_density(multiple):
-    """50 ohm in series with 100 ohm of reactance at 2 f0 and 100 ohm of capacitive
-    reactance there."""
+    """Current noise of 50 ohm in series with an L and a C of 100 ohm reactance each at 2 f0."""
     reactance = 100 * (multiple / 2 - 2 / multiple)
     return 4 * KT * 50 / (50 ** 2 + reactance ** 2)
 
