@@ -128,6 +128,9 @@ meas tran vox_pd max vox_gd from=40n to=70n
 meas tran vox_bf max vox_buf from=40n to=70n
 compose vox_all values $&vox_vp $&vox_vn $&vox_pr $&vox_pd $&vox_bf
 let vox_max_v = vecmax(vox_all)
+* conducting pair device at the swing's peak
+let vds_on = (v(xdut.tankp) + v(xdut.tankn))/2 - abs(v(xdut.tankp) - v(xdut.tankn))/2 - v(xdut.s)
+meas tran vds_min_v min vds_on from=40n to=70n
 let tail_settle_pct = 100*abs(tran1.itail_release - itail_final)/itail_final
 echo "vppd_mv = $&vppd_mv"
 echo "idd_ma = $&idd_ma"
@@ -135,5 +138,6 @@ echo "fcentre_err_pct = $&fcentre_err_pct"
 echo "gate_offset_mv = $&gate_offset_mv"
 echo "vox_max_v = $&vox_max_v"
 echo "tail_settle_pct = $&tail_settle_pct"
+echo "vds_min_v = $&vds_min_v"
 .endc
 .end
