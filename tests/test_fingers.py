@@ -33,6 +33,6 @@ def test_other_widths_and_lines_stay():
 
 def test_unit_suffixes():
     assert number("2.563k") == pytest.approx(2563)
-    assert number("1.5e-16") == pytest.approx(1.5e-16)
+    assert number("1.5e-16") == pytest.approx(1.5e-16, rel=1e-9, abs=0)
     with pytest.raises(ValueError):
         number("2.5x")

@@ -191,7 +191,7 @@ def test_band_margin_rejects_bad_input():
 
 def test_read_two_vectors():
     data = read_wrdata(CASES / "wrdata_two.txt", ["vdiff", "vready"])
-    assert data["time"] == pytest.approx([0, 1e-12, 2e-12, 3e-12, 4e-12])
+    assert data["time"] == pytest.approx([0, 1e-12, 2e-12, 3e-12, 4e-12], rel=1e-9, abs=0)
     assert data["vdiff"] == pytest.approx([0, 0.25, 0.5, 0.25, -0.1])
     assert data["vready"] == pytest.approx([1.8, 1.8, 1.79, 1.78, 1.77])
 
