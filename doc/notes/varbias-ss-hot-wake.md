@@ -36,3 +36,22 @@ Attempt 2 was dropped because the wake-up buffer's output peaked by 6.5 dB near 
 Attempt 4 was dropped as well. With its larger precharge switches the gatenoise bench read 23.9 nV/rtHz on each gate at ff_hot, against 3.9 nV/rtHz with the switches of attempt 3 (`signoff sim -j 1 --out build/gn signoff/vco.toml gatenoise --corner ff_hot --samples 0`, schematic). Doubling either the NMOS or the PMOS half alone gave the same 23.9 nV/rtHz, while the operating point of the gates, VB and DRIVE did not move, so we had not found the cause. The same 23.9 nV/rtHz came back later in the model bench from a numerical fault of the sparse solver's pivoting, which `.options pivrel=0.1` removes (doc/notes/noise-pivoting.md), so this figure was probably not the circuit's either. Attempt 4 was not run again. The circuit keeps attempt 3, whose buffer shows no peaking at any corner (wakebuf bench).
 
 At tt and ff_hot the row is met. At the slow corners the whole chain waits for VG, and the gates get only the HOLD phase (about 17 ns time constant for 44 ns) to close an error of several hundred millivolts. A hold path strong enough to finish in time loads the tank by about 10%, so the swing would step past 90% at READY. The fix needs the reference to settle well inside FC at ss, for example a reference current taken from the diode's unfiltered gate, or a faster VG fast charge. The rows wake_frequency and wake_frequency_mismatch stay open.
+
+## Attempts after the review of the drawn core
+
+A 1.2 us wake-up run of the drawn core showed the gates 29 mV (tt) to 160 mV (ss_cold) short of their running value at READY, and VB then dragged down by the gates over microseconds. We probed the wake-up nodes with a copy of top.sp that also writes REF, DRIVE, VB, HPP, VG and the buffer's tail (a scratch configuration beside signoff/vco.toml, run as `signoff sim -j 4 --schematic --out build/dev/eN build/dev/dev.toml topdev --corner ... --at band=0,1 --samples 0`, schematic, not committed). At tt in the high band the buffer's output was still slewing when FC fell (VB 0.57 V and the gates 0.59 V at 20 to 30 ns against 1.24 V), because its tail and the reference current were both mirrored from VG, which itself takes about 20 ns to come up.
+
+| Attempt | Change | tt, high band | ss_cold, low, high | ss_hot, low, high | ff_hot, high band |
+|---|---|---|---|---|---|
+| 5 | reference current and buffer tail mirrored from VGD, the IREF diode's own gate ahead of R_F, which is up within a few ns of EN | +0.14% | +0.63, +1.07% | not run | not run |
+| 6 | as 5, with VB tied to REF during HOLD instead of to the buffer | +0.25% | +0.65, +1.09% | not run | not run |
+| 7 | as 5, with a booster that runs four more units of current into four more units of diodes during the wake-up, so REF keeps its level but is four times stiffer, VB tied to it during HOLD, and the buffer on VB during FC only | +0.13% | not run, +0.54% | not run | +0.15% |
+| 8 | as 7, with the buffer's tail doubled to about 8 mA | +0.13% | 0.00, -0.05% | +0.36, +0.64% | +0.12% |
+
+Three effects remain, each seen in the probed nodes:
+
+1. The buffer is a five-transistor OTA in unity gain. Its output sits near REF, so the output-side PMOS has only VDDA less REF across it (0.27 V at ss_cold) while the diode side has a whole VSG (0.69 V). The low-threshold PMOS at L = 0.5 um has a gm/gds of only about 15, so the two sides carry currents 20% apart. A DC deck of the buffer alone read DRIVE 40 mV below REF at ss_cold and 44 mV above it at ff_hot, and neither longer channels nor less current nor a cascode biased from MID or from the buffer's tail brought that under 15 mV at every corner. This is why attempt 7 takes VB from the reference during HOLD.
+2. While FC is high the tank already oscillates in the high band, and the precharge switches sit on the gates, whose channel rides the full gate swing. They rectify it and hold the gates' mean 30 to 90 mV below DRIVE. The hold path does not add such an offset because its switch sits at VB: with HOLD forced high in a settled oscillation the gates sat 0.2 to 0.4 mV under VB.
+3. HOLD has 44 ns to pull the gates the rest of the way through about 1.6 kohm, a 17 ns time constant at tt and about 30 ns at ss_hot. Halving the hold resistor (XRHP and XRHN at L = 1 um) lowered the swing under HOLD below 90% of the final one, so t90 moved to READY at every corner (ready_after_swing -0.7 to -1.1 ns), and it was taken back.
+
+Attempt 8 is the circuit now. At ss_hot the gates still sit about 20 mV under their running value at READY in both bands, so wake_frequency stays open there. At ss_cold the gates are 22 mV short as well, but the settled run's own gates sit 26 mV under VB there (gp_final 1.321 V against VB 1.347 V), so the row reads near zero. That reference is itself part of the long run's question (doc/notes/longrun-gates-above-vb.md).
