@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from parts import cuts, kit_cell, label, mim, mos, rect, res_hpo, tap, via
+from parts import cuts, drop, kit_cell, label, mim, mos, rect, res_hpo, tap, via
 
 W = 122.0          # cell width
 CX = W / 2         # the GN half is the mirror image of the GP half about CX
@@ -19,7 +19,7 @@ VSS_Y, VDDA_Y = YK, YK + 2.72
 
 # met2 buses: above the kit row, above the NMOS row (N), between the PMOS
 # mirror rows (C1) and under the MIM block (T)
-KBUS = dict(zip(["FC", "HOLD", "FCB", "HOLDB", "PUB", "WAKEB", "WAKE", "ENB", "VG"],
+KBUS = dict(zip(["FC", "HOLD", "FCB", "HOLDB", "PUB", "WAKEB", "WAKE", "ENB", "VGD"],
                 [7.1 + 0.6 * i for i in range(9)]))
 # REFS and DRIVEO carry no bias current. They branch from XMD1's and XM2's
 # own lines, so the pair's input, XRF and the switches see REF and DRIVE
@@ -31,11 +31,15 @@ C1BUS = {"PM": (50.16, 0.6), "DRIVE": (51.12, 0.76)}     # centre, height
 TBUS = {"DRIVE": 64.2, "VB": 64.8, "REF": 65.4}
 
 Y_N = 13.2          # NMOS row
+Y_D = -12.2         # reference diodes, under the supply buses
+YB = -13.1          # bottom edge, where the ports are
 X_PAIR, X_MT, X_MTC = 37.6, 59.6, 68.9
 XS = 90.6           # small PMOS group
 Y_MBE = 30.6        # enable switches, and the small PMOS row beside them
 Y_PA, Y_PB = 37.8, 51.9
-Y_S2 = 40.6         # reference mirror and the VB switch row
+Y_S2 = 40.6         # reference mirror row
+Y_S3 = 48.0         # VB switch row
+S_BUS = {"CS1": 37.6, "CS2": 38.2, "CP": 38.8, "CSB": 39.4, "REF": 40.0}   # between the mirror rows
 Y_MIM = 68.5        # lower capm edge
 Y_RES = 70.12       # lower edge of the long resistors, terminals at Y_RES + 1.08
 
@@ -82,6 +86,13 @@ def tap_to(cell, y, x_from, net, side=1):
     x = x if side > 0 else W - x
     rect(cell, "met1", min(x_from, x - w / 2), y - 0.145, max(x_from, x + w / 2), y + 0.145)
     via(cell, "met1", "met3", x - w / 2, y - 0.225, x + w / 2, y + 0.225)
+
+
+def to_trunk(cell, line, x_from, net):
+    """Carry a gate line on met2 out to its trunk on the right edge."""
+    x = W - TRUNK[net][0]
+    stretch(cell, line, x_from, x + 0.2)
+    via(cell, "met2", "met3", x - 0.2, mid(line) - 0.2, x + 0.2, mid(line) + 0.2)
 
 
 def pad(cell, x, y):
@@ -339,26 +350,24 @@ def p_mirror(cell):
 
 
 def n_row(cell):
-    """NMOS row. The reference part (XMC, XMD1/2 and the small switches) and
+    """NMOS row. The reference part (XMC, XMSB and the small switches) and
     the buffer's tail part have separate body straps and ground risers, so
-    the 4 mA of XMTC does not flow under the REF diodes."""
+    the 8 mA of XMTC does not flow under the reference. Returns XMSB's SB line."""
     y = Y_N
     vss = []
 
     # XMC, one IREF unit
     sds = ["VSS", "CP", "VSS"]
-    mc, _ = fet(cell, 6.5, y, "n", 2, 0.5, ["VG", "VG"], sds)
+    mc, _ = fet(cell, 6.5, y, "n", 2, 0.5, ["VGD", "VGD"], sds)
     vss.append((6.5, 0.5, sds))
-    riser(cell, 7.0, [KBUS["VG"], mid(mc["g.VG"])])
+    riser(cell, 7.0, [KBUS["VGD"], mid(mc["g.VGD"])])
     riser(cell, 8.0, [mid(mc["CP"]), NBUS["CP"]])
 
-    # XMD1 over XMD2, sharing the MID stripes
-    sds = ["MID", "REF"] * 10 + ["MID", "VSS"] * 10 + ["MID"]
-    md, _ = fet(cell, 9.5, y, "n", 10, 0.15, ["REF"] * 20 + ["MID"] * 20, sds)
+    # XMSB, the booster's ground switch
+    sds = ["VSS", "SB"] * 20 + ["VSS"]
+    msb, _ = fet(cell, 9.5, y, "n", 10, 0.15, ["WAKE"] * 40, sds)
     vss.append((9.5, 0.15, sds))
-    riser(cell, 10.0, [mid(md["MID"]), mid(md["g.MID"])])
-    riser(cell, 11.0, [mid(md["REF"]), mid(md["g.REF"]), NBUS["REF"]])
-    riser(cell, 12.0, [mid(md["g.REF"]), NBUS["REFS"]])
+    riser(cell, 13.5, [KBUS["WAKE"], mid(msb["g.WAKE"])])
 
     # XMDPD, XMWN, XMVBPD
     sds = ["DRIVE", "VSS"]
@@ -366,9 +375,9 @@ def n_row(cell):
     vss.append((30.3, 0.5, sds))
     riser(cell, 30.55, [KBUS["ENB"], mid(dpd["g.ENB"])])
     riser(cell, 31.25, [mid(dpd["DRIVE"]), NBUS["DRIVEO"]])
-    wn, _ = fet(cell, 32.3, y, "n", 4, 0.5, ["WAKE"], ["DRIVE", "VB"])
-    stretch(cell, wn["g.WAKE"], 31.8, 32.3)
-    riser(cell, 32.0, [KBUS["WAKE"], mid(wn["g.WAKE"])])
+    wn, _ = fet(cell, 32.3, y, "n", 4, 0.5, ["FC"], ["DRIVE", "VB"])
+    stretch(cell, wn["g.FC"], 31.8, 32.3)
+    riser(cell, 32.0, [KBUS["FC"], mid(wn["g.FC"])])
     riser(cell, 33.2, [mid(wn["DRIVE"]), NBUS["DRIVEO"]])
     stretch(cell, wn["VB"], 33.46, 35.5)
     riser(cell, 35.3, [mid(wn["VB"]), NBUS["VB"]])
@@ -413,31 +422,73 @@ def n_row(cell):
         riser(cell, x + dx, [mid(mt["TD"]), TD_Y])
         riser(cell, x + dx + 1, [mid(mt["TAIL"]), TAIL_Y])
     x = X_MTC
-    sds = ["TD", "VSS"] * 6 + ["TD"]
-    mtc, (_, x_end) = fet(cell, x, y, "n", 4, 0.15, ["VG"] * 12, sds)
+    sds = ["TD", "VSS"] * 12 + ["TD"]
+    mtc, (_, x_end) = fet(cell, x, y, "n", 4, 0.15, ["VGD"] * 24, sds)
     tie(cell, x, y, 0.15, sds, "VSS")
-    riser(cell, x + 0.5, [KBUS["VG"], mid(mtc["g.VG"])])
-    for dx in (1.5, 5.5):
+    riser(cell, x + 0.5, [KBUS["VGD"], mid(mtc["g.VGD"])])
+    for dx in (1.5, 5.9, 10.3):
         riser(cell, x + dx, [mid(mtc["TD"]), TD_Y])
-    for dx in (2.6, 4.0):
+    for dx in (2.6, 4.0, 7.85, 9.25):
         rect(cell, "met3", x + dx - 0.4, 0, x + dx + 0.4, y - 0.36)
         via(cell, "met2", "met3", x + dx - 0.4, 0.6, x + dx + 0.4, VSS_Y + 0.2)
         via(cell, "met1", "met3", x + dx - 0.4, y - 0.73, x + dx + 0.4, y - 0.36)
     rect(cell, "met1", X_PAIR, y - 0.65, x_end, y - 0.36)
 
     hbus(cell, X_PAIR + 0.4, X_MT + 6.7, TAIL_Y, 0.8)
-    hbus(cell, X_MT + 1.3, X_MTC + 5.7, TD_Y, 0.8)
-    hbus(cell, 10.8, XS + 5.73, NBUS["REF"])
+    hbus(cell, X_MT + 1.3, X_MTC + 10.5, TD_Y, 0.8)
+    hbus(cell, 10.8, XS + 13.6, NBUS["REF"])
     hbus(cell, 11.8, 87.2, NBUS["REFS"])
     hbus(cell, X_PAIR + 1.8, XS + 4.65, NBUS["PM"])
     hbus(cell, X_PAIR + 9.05, 86.4, NBUS["DRIVE"])
-    hbus(cell, 31.05, XS + 12.0, NBUS["DRIVEO"])
+    hbus(cell, 31.05, 88.8, NBUS["DRIVEO"])
     hbus(cell, 7.8, XS + 9.6, NBUS["CP"])
-    hbus(cell, 33.7, XS + 18.9, NBUS["VB"])
+    hbus(cell, 33.7, XS + 15.6, NBUS["VB"])
+    return msb["SB"]
+
+
+def d_row(cell, sb_line):
+    """XMD1/XMD2 and the booster's XMDB1/XMDB2 in one row under the supply
+    buses, in four-finger units (REF, mid, source, mid) that share their REF
+    stripes. Every fifth unit is an XMD unit, so both stacks see the same
+    gradients and match in current density. REF is fed at the middle, and
+    REFS leaves from the gate line beside it."""
+    units = 50
+    x0 = CX - (units * 4 * 0.15 + (units * 4 + 1) * 0.33) / 2
+    gates, sds = [], []
+    for k in range(units):
+        middle, source = ("MID", "VSS") if k % 5 == 2 else ("MIDB", "SB")
+        gates += ["REF", middle, middle, "REF"]
+        sds += ["REF", middle, source, middle]
+    sds.append("REF")
+    row, (_, x1) = fet(cell, x0, Y_D, "n", 10, 0.15, gates, sds)
+    tie(cell, x0, Y_D, 0.15, sds, "VSS")
+
+    riser(cell, 52.5, [NBUS["REF"], mid(row["g.REF"]), mid(row["REF"])])
+    riser(cell, 43.8, [NBUS["REFS"], mid(row["g.REF"])])
+    riser(cell, 32.0, [mid(row["MID"]), mid(row["g.MID"])])
+    riser(cell, 33.0, [mid(row["MIDB"]), mid(row["g.MIDB"])])
+
+    # SB: 400 uA along the row, so a met4 strap takes it to the two risers up to XMSB
+    y = mid(row["SB"])
+    rect(cell, "met4", x0, y - 0.6, x1, y + 0.6)
+    for x in (24.5, 27.7):
+        riser(cell, x, [y, mid(sb_line)])
+        drop(cell, x, y, "met3", "met4")
+    for x in (16.7, 21.0, 35.0, 41.0, 47.5, 57.0, 61.5, 69.0, 76.0, 84.0, 90.0, 95.0, 103.0, 107.5):
+        drop(cell, x, y, "met2", "met4")
+        rect(cell, "met3", x - 0.19, y - 0.35, x + 0.19, y + 0.35)     # met3 area
+
+    # body strip up to the VSS bus, clear of XMTC's ground
+    ty = Y_D - 0.505
+    for x in (30.0, 38.0, 80.0, 100.0):
+        via(cell, "met1", "met3", x - 0.4, ty - 0.225, x + 0.4, ty + 0.225)
+        rect(cell, "met3", x - 0.4, ty - 0.225, x + 0.4, VSS_Y + 0.2)
+        via(cell, "met2", "met3", x - 0.4, 0.6, x + 0.4, VSS_Y + 0.2)
 
 
 def p_small(cell):
-    """Power-down switches, reference mirror and the VB switches, right of the mirror."""
+    """Power-down switches, reference mirror with the booster's leg, VB tie and
+    the VB switches, right of the mirror."""
     # XMCE1/XMCE2 and XMPM
     x = XS
     sds = ["CS1", "VDDA", "CS2"]
@@ -445,61 +496,89 @@ def p_small(cell):
     tie(cell, x, Y_MBE, 0.15, sds, "VDDA")
     riser(cell, x + 0.65, [KBUS["PUB"], mid(ce["g.PUB"])])
     sds = ["VDDA", "PM", "VDDA"]
-    pm, (_, x_end) = fet(cell, x + 3.4, Y_MBE, "p", 5, 0.15, ["WAKE", "WAKE"], sds)
+    pm, _ = fet(cell, x + 3.4, Y_MBE, "p", 5, 0.15, ["WAKE", "WAKE"], sds)
     tie(cell, x + 3.4, Y_MBE, 0.15, sds, "VDDA")
     riser(cell, x + 3.65, [KBUS["WAKE"], mid(pm["g.WAKE"])])
     riser(cell, x + 4.45, [NBUS["PM"], mid(pm["PM"])])
-    rect(cell, "met1", x, Y_MBE - 0.65, x_end, Y_MBE - 0.36)
+
+    # XMCEB, the booster's enable
+    x = XS + 6.0
+    sds = ["VDDA", "CSB"] * 2 + ["VDDA"]
+    ceb, _ = fet(cell, x, Y_MBE, "p", 4, 0.15, ["WAKEB"] * 4, sds)
+    tie(cell, x, Y_MBE, 0.15, sds, "VDDA")
+    riser(cell, x + 0.35, [KBUS["WAKEB"], mid(ceb["g.WAKEB"])])
+    riser(cell, x + 1.25, [mid(ceb["CSB"]), S_BUS["CSB"]])
+
+    # XMRV with its dummy XMRVD, sharing a VB stripe
+    x = XS + 10.0
+    sds = ["VB", "REF"] * 8 + ["VB"] * 9
+    rv, (_, x_end) = fet(cell, x, Y_MBE, "p", 4, 0.15, ["HOLDB"] * 16 + ["HOLD"] * 8, sds)
+    riser(cell, x + 3.4, [NBUS["REF"], mid(rv["REF"])])
+    riser(cell, x + 5.4, [NBUS["VB"], mid(rv["VB"])])
+    for net in ("HOLDB", "HOLD"):
+        to_trunk(cell, rv["g." + net], x_end, net)
+    rect(cell, "met1", XS, Y_MBE - 0.65, x_end, Y_MBE - 0.36)
     tap_to(cell, Y_MBE - 0.505, x_end, "VDDA", side=-1)
 
     # S buses between the two rows
-    s_bus = {"CS1": 37.6, "CS2": 38.2, "CP": 38.8}
-    stretch(cell, ce["CS1"], x - 1.0, x)
-    riser(cell, x - 0.8, [mid(ce["CS1"]), s_bus["CS1"]])
-    stretch(cell, ce["CS2"], x + 1.29, x + 2.3)
-    riser(cell, x + 2.1, [mid(ce["CS2"]), s_bus["CS2"]])
+    stretch(cell, ce["CS1"], XS - 1.0, XS)
+    riser(cell, XS - 0.8, [mid(ce["CS1"]), S_BUS["CS1"]])
+    stretch(cell, ce["CS2"], XS + 1.29, XS + 2.3)
+    riser(cell, XS + 2.1, [mid(ce["CS2"]), S_BUS["CS2"]])
+    riser(cell, XS + 5.35, [NBUS["REF"], S_BUS["REF"]])
 
-    # XMCP1/XMCP2 as A BB A
+    # XMCPB, XMCP1, XMCP2 as C A BB A C, all on CP
     y = Y_S2
-    for kind in "ABA":
+    x = XS
+    for k, kind in enumerate("CABAC"):
         if kind == "A":
             sds, gates = ["CS1", "CP", "CS1"], ["CP", "CP"]
-        else:
+        elif kind == "B":
             sds, gates = ["CS2", "REF"] * 2 + ["CS2"], ["CP"] * 4
+        else:
+            sds, gates = ["CSB", "REF"] * 4 + ["CSB"], ["CP"] * 8
         lines, (_, xe) = fet(cell, x, y, "plvt", 5, 0.5, gates, sds)
         if kind == "A":
-            riser(cell, x + 0.4, [s_bus["CS1"], mid(lines["CS1"])])
-            riser(cell, x + 1.4, [s_bus["CP"], mid(lines["CP"]), mid(lines["g.CP"])])
+            riser(cell, x + 0.4, [S_BUS["CS1"], mid(lines["CS1"])])
+            ys = [S_BUS["CP"], mid(lines["CP"]), mid(lines["g.CP"])]
+            if k == 1:
+                ys.append(NBUS["CP"])
+            riser(cell, x + 1.4, ys)
+        elif kind == "B":
+            riser(cell, x + 0.5, [S_BUS["CS2"], mid(lines["CS2"])])
+            riser(cell, x + 1.5, [S_BUS["CP"], mid(lines["g.CP"])])
+            riser(cell, x + 2.9, [S_BUS["REF"], mid(lines["REF"])])
         else:
-            riser(cell, x + 0.5, [s_bus["CS2"], mid(lines["CS2"])])
-            riser(cell, x + 1.5, [s_bus["CP"], mid(lines["g.CP"])])
-            riser(cell, x + 2.9, [NBUS["REF"], mid(lines["REF"])])
+            riser(cell, x + 0.5, [S_BUS["CSB"], mid(lines["CSB"])])
+            riser(cell, x + 2.5, [S_BUS["REF"], mid(lines["REF"])])
+            riser(cell, x + 4.5, [S_BUS["CP"], mid(lines["g.CP"])])
+            riser(cell, x + 6.5, [S_BUS["CSB"], mid(lines["CSB"])])
         x = xe + 0.64
-    rect(cell, "lvtn", XS - 0.18, y - 0.18, x - 0.64 + 0.18, y + 5.18)
-    hbus(cell, XS - 1.0, XS + 7.7, s_bus["CS1"])
-    hbus(cell, XS + 1.9, XS + 3.3, s_bus["CS2"])
-    hbus(cell, XS + 1.2, XS + 9.6, s_bus["CP"])
-    riser(cell, XS + 9.4, [NBUS["CP"], s_bus["CP"]])
-
-    # XMWP and XMWD
-    x = XS + 10.4
-    sds = ["VB", "DRIVE"] * 4 + ["VB"]
-    wp, _ = fet(cell, x, y, "plvt", 5, 0.35, ["WAKEB"] * 8, sds)
-    riser(cell, x + 0.4, [KBUS["WAKEB"], mid(wp["g.WAKEB"])])
-    riser(cell, x + 1.4, [NBUS["DRIVEO"], mid(wp["DRIVE"])])
-    riser(cell, x + 2.4, [NBUS["VB"], mid(wp["VB"])])
-    x = XS + 17.2
-    wd, (_, x_end) = fet(cell, x, y, "plvt", 5, 0.35, ["WAKE"] * 4, ["VB"] * 5)
-    riser(cell, x + 0.5, [KBUS["WAKE"], mid(wd["g.WAKE"])])
-    riser(cell, x + 1.5, [NBUS["VB"], mid(wd["VB"])])
+    x_end = x - 0.64
+    rect(cell, "lvtn", XS - 0.18, y - 0.18, x_end + 0.18, y + 5.18)
+    for y_bus in S_BUS.values():
+        hbus(cell, XS - 1.0, x_end, y_bus)
     rect(cell, "met1", XS, y - 0.65, x_end, y - 0.36)
     tap_to(cell, y - 0.505, x_end, "VDDA", side=-1)
+
+    # XMWP, XMWD and XMHVD on one diffusion, up to the T buses
+    x, y = XS, Y_S3
+    sds = ["VB", "DRIVE"] * 4 + ["VB"] * 13
+    gates = ["FCB"] * 8 + ["FC"] * 4 + ["HOLD"] * 8
+    sw, (_, xe) = fet(cell, x, y, "plvt", 5, 0.35, gates, sds)
+    for dx in (1.0, 3.7):
+        riser(cell, x + dx, [mid(sw["DRIVE"]), TBUS["DRIVE"]])
+    for dx in (2.3, 5.0, 9.0):
+        riser(cell, x + dx, [mid(sw["VB"]), TBUS["VB"]])
+    for net in ("FCB", "FC", "HOLD"):
+        to_trunk(cell, sw["g." + net], xe, net)
+    tap_to(cell, y - 0.505, xe, "VDDA", side=-1)
     rect(cell, "nwell", XS - 0.2, Y_MBE - 0.91, x_end + 0.2, y + 5.63)
 
 
 def draw(lib):
     cell = lib.new_cell("vco_varbias")
-    cell.add(gdstk.rectangle((0, 0), (W, TOP), layer=235, datatype=4))     # prBoundary
+    cell.add(gdstk.rectangle((0, YB), (W, TOP), layer=235, datatype=4))    # prBoundary
 
     # GP half, then its mirror image for GN
     left = gdstk.Cell("half")
@@ -516,7 +595,8 @@ def draw(lib):
         hbus(cell, 0.3, W - 0.3, y)
     x_pu, x_fc, x_hold = kit_row(lib, cell)
 
-    n_row(cell)
+    sb_line = n_row(cell)
+    d_row(cell, sb_line)
     p_mirror(cell)
     p_small(cell)
 
@@ -557,19 +637,21 @@ def draw(lib):
     port("GP", x_gp - 1, TOP - 2, x_gp + 1, TOP)
     port("GN", W - x_gp - 1, TOP - 2, W - x_gp + 1, TOP)
     port("VB", CX - 1, TOP - 2, CX + 1, TOP)
-    x_vg = 8.2
-    riser(cell, x_vg, [KBUS["VG"]], bottom=0)
-    for name, x in (("VG", x_vg), ("PU", x_pu), ("FC", x_fc), ("HOLD", x_hold)):
-        port(name, x - 1, 0, x + 1, 2)
-    riser(cell, x_pu, [], bottom=0, top=YK + 0.75)
-    riser(cell, x_fc, [YK + 0.75, KBUS["FC"]], bottom=0)
-    riser(cell, x_hold, [YK + 2.0, KBUS["HOLD"]], bottom=0)
+    # the bottom-edge ports cross the diode row on met3
+    x_vgd = 8.2
+    riser(cell, x_vgd, [KBUS["VGD"]], bottom=YB)
+    for name, x in (("VGD", x_vgd), ("PU", x_pu), ("FC", x_fc), ("HOLD", x_hold)):
+        port(name, x - 1, YB, x + 1, YB + 2)
+    riser(cell, x_pu, [], bottom=YB, top=YK + 0.75)
+    riser(cell, x_fc, [YK + 0.75, KBUS["FC"]], bottom=YB)
+    riser(cell, x_hold, [YK + 2.0, KBUS["HOLD"]], bottom=YB)
     x = 66.0
-    port("VDDA", x - 1, 0, x + 1, 2)
-    rect(cell, "met3", x - 0.4, 0, x + 0.4, VDDA_Y + 0.24)
+    port("VDDA", x - 1, YB, x + 1, YB + 2)
+    rect(cell, "met3", x - 0.4, YB, x + 0.4, VDDA_Y + 0.24)
     via(cell, "met2", "met3", x - 0.4, VSS_Y + 0.6, x + 0.4, VDDA_Y + 0.24)
     x = X_MTC + 3.3
-    port("VSS", x - 1, 0, x + 1, 2)           # on XMTC's ground risers
+    port("VSS", x - 1, YB, x + 1, YB + 2)
+    rect(cell, "met3", X_MTC + 2.2, YB, X_MTC + 4.4, 0.6)     # down from XMTC's ground risers
     return cell, ports
 
 

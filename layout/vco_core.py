@@ -215,8 +215,8 @@ def draw(lib):
 
     # side lines on met5, joined by met4 bars to the blocks' pins
     left = -(max(edge + 2.5, 86.0) + 4.0)
-    lines = {"BAND": left, "VTUNE": left - 3.2, "VG": left - 6.4, "PU": left - 9.6,
-             "VDDA": -left, "VSS": -left + 4.0}
+    lines = {"BAND": left, "VTUNE": left - 3.2, "VG": left - 6.4, "VGD": left - 9.6,
+             "PU": left - 12.8, "VDDA": -left, "VSS": -left + 4.0}
     for net, x in lines.items():
         h = 1.2 if net in ("VDDA", "VSS") else 0.8
         rect(cell, "met5", x - h, bottom, x + h, top)
@@ -235,7 +235,7 @@ def draw(lib):
     for k, net in enumerate(("BAND", "VDDA", "PU", "VG", "VSS")):
         bar(net, tail_pins[net], ybar - 1.2 - 1.5 * k)
     yvb = vb_dy + vy0
-    for k, net in enumerate(("VG", "PU")):
+    for k, net in enumerate(("VGD", "PU")):
         bar(net, vb_pins[net], yvb - 1.4 - 1.6 * k)
     for k, net in enumerate(("VDDA", "VSS")):
         bar(net, vb_pins[net], yvb - 1.4 - 1.6 * k)
