@@ -21,7 +21,7 @@ VSS_Y, VDDA_Y = YK, YK + 2.72
 # mirror rows (C1) and under the MIM block (T)
 KBUS = dict(zip(["FC", "HOLD", "FCB", "HOLDB", "PUB", "WAKEB", "WAKE", "ENB", "VGD"],
                 [7.1 + 0.6 * i for i in range(9)]))
-# REFS and DRIVEO carry no bias current. They branch from XMD1's and XM2's
+# REFS and DRIVEO carry no bias current. They branch from the diodes' and XM2's
 # own lines, so the pair's input, XRF and the switches see REF and DRIVE
 # where the pair does, not about 3 and 30 mV away on the bias buses.
 NBUS = dict(zip(["REF", "REFS", "PM", "DRIVE", "DRIVEO", "CP", "VB"],
@@ -436,8 +436,8 @@ def n_row(cell):
 
     hbus(cell, X_PAIR + 0.4, X_MT + 6.7, TAIL_Y, 0.8)
     hbus(cell, X_MT + 1.3, X_MTC + 10.5, TD_Y, 0.8)
-    hbus(cell, 10.8, XS + 13.6, NBUS["REF"])
-    hbus(cell, 11.8, 87.2, NBUS["REFS"])
+    hbus(cell, 10.8, XS + 5.73, NBUS["REF"])
+    hbus(cell, 11.8, XS + 13.6, NBUS["REFS"])
     hbus(cell, X_PAIR + 1.8, XS + 4.65, NBUS["PM"])
     hbus(cell, X_PAIR + 9.05, 86.4, NBUS["DRIVE"])
     hbus(cell, 31.05, 88.8, NBUS["DRIVEO"])
@@ -450,8 +450,8 @@ def d_row(cell, sb_line):
     """XMD1/XMD2 and the booster's XMDB1/XMDB2 in one row under the supply
     buses, in four-finger units (REF, mid, source, mid) that share their REF
     stripes. Every fifth unit is an XMD unit, so both stacks see the same
-    gradients and match in current density. REF is fed at the middle, and
-    REFS leaves from the gate line beside it."""
+    gradients and match in current density. REF comes in near the middle,
+    and REFS leaves from the gate line beside it."""
     units = 50
     x0 = CX - (units * 4 * 0.15 + (units * 4 + 1) * 0.33) / 2
     gates, sds = [], []
@@ -468,7 +468,7 @@ def d_row(cell, sb_line):
     riser(cell, 32.0, [mid(row["MID"]), mid(row["g.MID"])])
     riser(cell, 33.0, [mid(row["MIDB"]), mid(row["g.MIDB"])])
 
-    # SB: 400 uA along the row, so a met4 strap takes it to the two risers up to XMSB
+    # met4 strap for SB, which carries 400 uA along the row to XMSB
     y = mid(row["SB"])
     rect(cell, "met4", x0, y - 0.6, x1, y + 0.6)
     for x in (24.5, 27.7):
@@ -513,7 +513,9 @@ def p_small(cell):
     x = XS + 10.0
     sds = ["VB", "REF"] * 8 + ["VB"] * 9
     rv, (_, x_end) = fet(cell, x, Y_MBE, "p", 4, 0.15, ["HOLDB"] * 16 + ["HOLD"] * 8, sds)
-    riser(cell, x + 3.4, [NBUS["REF"], mid(rv["REF"])])
+    # The tie takes REFS, because the REF bus carries the mirror's current and
+    # sits a few mV above the diodes.
+    riser(cell, x + 3.4, [NBUS["REFS"], mid(rv["REF"])])
     riser(cell, x + 5.4, [NBUS["VB"], mid(rv["VB"])])
     for net in ("HOLDB", "HOLD"):
         to_trunk(cell, rv["g." + net], x_end, net)
