@@ -12,12 +12,12 @@ VTRIM1 trim1 0 0
 VTRIM0 trim0 0 {vdd}
 VVTUNE vtune 0 {vdd/2}
 
-* VG from one mirror unit carrying IREF, as in the bias block
+* VG and VGD from one mirror unit carrying IREF, as in the bias block
 IREF vdda vg 100u
 XMD vg vg 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=0.58 pd=6.3 ps=6.3
 
 XLD tankp tankn vdda ind_diff
-XCORE tankp tankn s t vg pu fc hold band trim0 trim1 vtune vdda 0 vco_core
+XCORE tankp tankn s t vg vg pu fc hold band trim0 trim1 vtune vdda 0 vco_core
 XLT s t ind_tail
 
 * test currents: differential into the tank, common into S
