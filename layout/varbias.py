@@ -544,7 +544,7 @@ def p_small(cell):
             riser(cell, x + 0.4, [S_BUS["CS1"], mid(lines["CS1"])])
             ys = [S_BUS["CP"], mid(lines["CP"]), mid(lines["g.CP"])]
             if k == 1:
-                ys.append(NBUS["CP"])
+                ys.append(NBUS["CP"])      # down to XMC
             riser(cell, x + 1.4, ys)
         elif kind == "B":
             riser(cell, x + 0.5, [S_BUS["CS2"], mid(lines["CS2"])])
