@@ -13,7 +13,7 @@ XIHOLDD HOLDB VSS VSS VDDA VDDA HOLDD sky130_fd_sc_hd__inv_1  $ delays the dummi
 XMD IREF VGD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=0.58 pd=6.3 ps=6.3  $ mirror unit, 100 uA
 XMIN IREF PU VGD VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=0.58 pd=6.3 ps=6.3  $ gate current only
 * The NMOS alone is nearly off at ss_cold, 1.62 V, with VGD near 0.97 V.
-XMINP IREF PUB VGD VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.35 nf=4 ad=1.16 as=1.16 pd=12.6 ps=12.6  $ PMOS half of the gate; not low-threshold, which leaks 1.8 uA from an open IREF at ff_hot
+XMINP IREF PUB VGD IREF sky130_fd_pr__pfet_01v8 W=40 L=0.35 nf=8 ad=5.8 as=5.8 pd=50 ps=50  $ not low-threshold, which leaks 1.8 uA from an open pin at ff_hot; its own well on the pin keeps the threshold low enough to close the diode at ss_cold
 XMDPD VGD PUB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds VGD low in power-down
 
 * gate filter, corner near 90 kHz
