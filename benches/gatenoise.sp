@@ -27,7 +27,7 @@ option sparse
 op
 let fc_op_v = v(xdut.fc)
 let hold_op_v = v(xdut.hold)
-let ref_headroom_v = v(vdda) - v(xdut.xcore.xbank_xvb_ref)
+let ref_headroom_v = v(vdda) - v(xdut.xcore.xbank_ref)
 echo "fc_op_v = $&fc_op_v"
 echo "hold_op_v = $&hold_op_v"
 echo "ref_headroom_v = $&ref_headroom_v"

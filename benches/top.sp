@@ -42,6 +42,10 @@ VVTUNE vtune_cmd 0 {vdd/2}
 .save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(ready) v(xdut.fc) v(xdut.hold) v(xdut.s)
 .save v(xdut.xcore.xbank_gp) v(xdut.xcore.xbank_gn) v(xdut.xcore.xbank_vb) v(vtune) v(xdut.xbuf.s)
 .save i(vidda) i(viddd) i(viref) @l.xdut.xlt.l1[i]
+.save v(xdut.xcore.xbank_bandb) v(xdut.xcore.xbank_bxp) v(xdut.xcore.xbank_bxn)
+.save v(xdut.xcore.xbank_trim0g) v(xdut.xcore.xbank_t0xp) v(xdut.xcore.xbank_t0xn)
+.save v(xdut.xcore.xbank_trim1g) v(xdut.xcore.xbank_t1axp) v(xdut.xcore.xbank_t1axn)
+.save v(xdut.xcore.xbank_t1bxp) v(xdut.xcore.xbank_t1bxn) v(xdut.xcore.sbandb) v(xdut.xcore.sx)
 
 .control
 * gates at power-down
@@ -126,7 +130,46 @@ meas tran vox_vn max vox_gn from=40n to=70n
 meas tran vox_pr max vox_pair from=40n to=70n
 meas tran vox_pd max vox_gd from=40n to=70n
 meas tran vox_bf max vox_buf from=40n to=70n
-compose vox_all values $&vox_vp $&vox_vn $&vox_pr $&vox_pd $&vox_bf
+
+* band, trim and C_S switches: gate against each channel node, and the gate
+* against VSS, which is also the pull-downs' and XMSB's source
+let vox_sw = 0
+let vox_now = abs(v(xdut.xcore.xbank_bandb) - v(xdut.xcore.xbank_bxp))
+meas tran vox_one max vox_now from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_now = abs(v(xdut.xcore.xbank_bandb) - v(xdut.xcore.xbank_bxn))
+meas tran vox_one max vox_now from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_now = abs(v(xdut.xcore.xbank_trim0g) - v(xdut.xcore.xbank_t0xp))
+meas tran vox_one max vox_now from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_now = abs(v(xdut.xcore.xbank_trim0g) - v(xdut.xcore.xbank_t0xn))
+meas tran vox_one max vox_now from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_now = abs(v(xdut.xcore.xbank_trim1g) - v(xdut.xcore.xbank_t1axp))
+meas tran vox_one max vox_now from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_now = abs(v(xdut.xcore.xbank_trim1g) - v(xdut.xcore.xbank_t1axn))
+meas tran vox_one max vox_now from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_now = abs(v(xdut.xcore.xbank_trim1g) - v(xdut.xcore.xbank_t1bxp))
+meas tran vox_one max vox_now from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_now = abs(v(xdut.xcore.xbank_trim1g) - v(xdut.xcore.xbank_t1bxn))
+meas tran vox_one max vox_now from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_now = abs(v(xdut.xcore.sbandb) - v(xdut.xcore.sx))
+meas tran vox_one max vox_now from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+meas tran vox_one max v(xdut.xcore.xbank_bandb) from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+meas tran vox_one max v(xdut.xcore.xbank_trim0g) from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+meas tran vox_one max v(xdut.xcore.xbank_trim1g) from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+meas tran vox_one max v(xdut.xcore.sbandb) from=40n to=70n
+let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+compose vox_all values $&vox_vp $&vox_vn $&vox_pr $&vox_pd $&vox_bf $&vox_sw
 let vox_max_v = vecmax(vox_all)
 let tail_settle_pct = 100*abs(tran1.itail_release - itail_final)/itail_final
 echo "vppd_mv = $&vppd_mv"

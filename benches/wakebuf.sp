@@ -29,7 +29,7 @@ VFCF xdut.fc 0 {vddd*(1-hold_phase)}
 VHOLDF xdut.hold 0 {vddd*hold_phase}
 
 * small-signal current into the reference node
-IREFAC 0 xdut.xcore.xbank_xvb_ref dc 0 ac 10u
+IREFAC 0 xdut.xcore.xbank_ref dc 0 ac 10u
 
 .control
 option sparse
@@ -49,8 +49,8 @@ foreach phase 0 1
   end
 
   ac dec 40 1e6 10e9
-  let gain_vb = vdb(xdut.xcore.xbank_vb) - vdb(xdut.xcore.xbank_xvb_ref)
-  let gain_drive = vdb(xdut.xcore.xbank_xvb_drive) - vdb(xdut.xcore.xbank_xvb_ref)
+  let gain_vb = vdb(xdut.xcore.xbank_vb) - vdb(xdut.xcore.xbank_ref)
+  let gain_drive = vdb(xdut.xcore.xbank_xvb_drive) - vdb(xdut.xcore.xbank_ref)
   meas ac low_vb find gain_vb at=1e6
   meas ac low_drive find gain_drive at=1e6
   meas ac top_vb max gain_vb

@@ -1,5 +1,5 @@
 * Varactor gate reference from IREF, with the wake-up precharge and hold paths
-.subckt vco_varbias GP GN VB VG PU FC HOLD VDDA VSS
+.subckt vco_varbias GP GN VB REF VG PU FC HOLD VDDA VSS
 
 * local control gates
 XIPU PU VSS VSS VDDA VDDA PUB sky130_fd_sc_hd__inv_1

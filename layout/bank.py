@@ -15,27 +15,33 @@ BUS = 0.4                # width of a met3 control bus
 ROW_Y = 3.0              # kit cell row, above the bottom pins
 BAR = (18.5, 22.5)       # TANKP and TANKN straps, x from the centre line
 
-# base y, cap side, levels, fingers a half row, gate net, bias net
+# base y, cap side, levels, fingers a half row, gate net, bias net, side of
+# the pull-down (XMT1B's sits on its P plate, so that the two trim 1 units
+# differ and the extraction can name their plates)
 UNITS = [
-    (8.0, 12.0, 1, 9, "TRIM1", "TRIM1B"),     # XMT1B: 2 x 9 fingers
-    (22.0, 12.0, 1, 9, "TRIM1", "TRIM1B"),    # XMT1A
-    (36.0, 12.0, 1, 9, "TRIM0", "TRIM0B"),    # XMT0
-    (50.0, 26.7, 4, 15, "BANDB", "BANDON"),   # XMBS: 4 x 2 x 15 fingers
+    (8.0, 12.0, 1, 9, "TRIM1G", "VIDLE", -1),     # XMT1B: 2 x 9 fingers
+    (22.0, 12.0, 1, 9, "TRIM1G", "VIDLE", 1),     # XMT1A
+    (36.0, 12.0, 1, 9, "TRIM0G", "VIDLE", 1),     # XMT0
+    (50.0, 26.7, 4, 15, "BANDB", "VIDLE", 1),     # XMBS: 4 x 2 x 15 fingers
 ]
+PULL_X = 2.7            # inner edge of a pull-down, from the centre line
 LANDING = 15.4          # strap beyond the band unit, for via4 from the tank's met5
 
-# kit cells in one row with a tap cell at each end, flipped so that VGND faces
-# the switches. The taps between the inverters spread the pins far enough apart
-# for a met3 bus on each.
-ROW = ["tap", "XIB1", "tap", "XIB2", "tap", "XIT0", "tap", "XIT1", "tap"]
-INVERTERS = {"XIB1": ("BAND", "BANDB"), "XIB2": ("BANDB", "BANDON"),
-             "XIT0": ("TRIM0", "TRIM0B"), "XIT1": ("TRIM1", "TRIM1B")}
-PINS = {"VDDA": -7.0, "BAND": -3.5, "TRIM0": 0.0, "TRIM1": 2.5, "VSS": 6.0}
+# switch drivers in one row on SVDD, flipped so that VGND faces the switches
+ROW = ["tap", "XIB1", "tap", "XIT0A", "XIT0B", "tap", "XIT1A", "XIT1B", "tap"]
+ROW_X = -3.91
+INVERTERS = {"XIB1": ("BAND", "BANDB"), "XIT0A": ("TRIM0", "TRIM0N"), "XIT0B": ("TRIM0N", "TRIM0G"),
+             "XIT1A": ("TRIM1", "TRIM1N"), "XIT1B": ("TRIM1N", "TRIM1G")}
+INPUTS = ("BAND", "TRIM0", "TRIM1")
+# bottom pins: x centre and width
+PINS = {"SVDD": (-7.0, 2.0), "BAND": (-3.68, 1.4), "TRIM0": (-1.84, 1.0), "VIDLE": (-0.6, 0.8),
+        "TRIM1": (1.38, 1.0), "VSS": (6.0, 2.0)}
 
 
-def unit(cell, yb, cap, levels, fingers, gate, bias, bus):
-    """One switched unit, mirror-symmetric about x = 0. Returns the top y of
-    its gate and bias connections and the y of its highest body strip."""
+def unit(cell, yb, cap, levels, fingers, gate, bias, pull, bus):
+    """One switched unit, mirror-symmetric about x = 0 but for the N plate's
+    pull-down. Returns the top y of its gate and bias connections and the y
+    of its highest body strip."""
     half = fingers * 0.15 + (fingers + 1) * SD
     xs = GAP / 2 + half
     ys = yb + 2.6
@@ -76,20 +82,37 @@ def unit(cell, yb, cap, levels, fingers, gate, bias, bus):
     rect(cell, "met2", -(xs + 1.375), ry - 0.2, xs + 1.375, ry + 0.2)
     via(cell, "met2", "met3", bus[bias] - BUS / 2, ry - 0.2, bus[bias] + BUS / 2, ry + 0.2)
 
+    # pull-down of one plate above its half, gate on the unit's bus
+    yp = ys + levels * LEVEL
+    width = 0.5 + 2 * SD
+    x0 = PULL_X if pull > 0 else -PULL_X - width
+    sds = ["VSS", "X"] if pull > 0 else ["X", "VSS"]
+    pl, (px0, px1), ptap = mos(cell, x0, yp, "n", 1.0, 0.5, [gate], sds)
+    cx = px0 + 0.165 if pull > 0 else px1 - 0.165
+    rect(cell, "met1", cx - 0.13, yp - 0.4, cx + 0.13, yp + 0.1)
+    rect(cell, "met1", -0.2, ptap - 0.145, x0 if pull > 0 else px1, ptap + 0.145)
+    a, b = pl["X"]
+    rect(cell, "met2", px1 if pull > 0 else px0, a, pull * (xs + 0.8), b)
+    via(cell, "met2", "met3", pull * (xs + 0.4), a - 0.04, pull * (xs + 0.8), b + 0.04)
+    plate_end = b + 0.04
+    a, b = pl[gate]
+    rect(cell, "met2", bus[gate], a, px0 if pull > 0 else px1, b)
+    via(cell, "met2", "met3", bus[gate] - BUS / 2, a - 0.04, bus[gate] + BUS / 2, b + 0.04)
+
     # capacitors, each bottom plate joined to its switch end by one met3 sheet
     xc = xs + 6.9
     for side in (-1, 1):
         mim(cell, -(xc + cap) if side < 0 else xc, yb, cap, cap)
         rect(cell, "met3", side * xc, yb + 0.3, side * (xs + 0.2), plate_top)
-    return {gate: lines[gate][1] + 0.04, bias: ry + 0.2}, tap
+    rect(cell, "met3", pull * (xs + 0.2), yb + 0.3, pull * (xs + 0.9), plate_end)
+    return {gate: b + 0.04, bias: ry + 0.2}, ptap
 
 
 def kit_row(lib, cell):
     """Inverters with their taps; returns the bus x and start y of each net."""
     tap, _, (tap_w, _) = kit_cell(lib, "sky130_fd_sc_hd__tapvpwrvgnd_1")
     inv, _, (inv_w, _) = kit_cell(lib, "sky130_fd_sc_hd__inv_1")
-    width = ROW.count("tap") * tap_w + (len(ROW) - ROW.count("tap")) * inv_w
-    x = -width / 2
+    x = ROW_X
     in_y, out_y = ROW_Y + 2.72 - 1.195, ROW_Y + 0.7   # A pin and upper Y pin, flipped
     points, outputs = {}, {}
     for name in ROW:
@@ -103,28 +126,31 @@ def kit_row(lib, cell):
             points[in_net] = (x - 0.23, in_y)
             outputs[out_net] = (x + 0.885, out_y)
         x += tap_w if name == "tap" else inv_w
+    row_end = x
 
-    # BANDB: XIB1's output meets XIB2's input in met1 inside the row
-    (lx, ly), (ax, ay) = outputs.pop("BANDB"), points["BANDB"]
-    rect(cell, "met1", lx - 0.15, ly - 0.15, ax + 0.15, ly + 0.15)
-    rect(cell, "met1", ax - 0.15, ly - 0.15, ax + 0.15, ay)
+    # TRIM0N and TRIM1N: each first inverter's output meets the next one's input in met1
+    for net in [n for n in outputs if n in points]:
+        (lx, ly), (ax, ay) = outputs.pop(net), points.pop(net)
+        rect(cell, "met1", lx - 0.15, ly - 0.15, ax + 0.15, ly + 0.15)
+        rect(cell, "met1", ax - 0.15, ly - 0.15, ax + 0.15, ay)
     points.update(outputs)
     for net, (px, py) in points.items():
         via(cell, "met1", "met3", px - BUS / 2, py - 0.2, px + BUS / 2, py + 0.2)
 
     # supplies: VPWR out to the left, VGND out to the right
-    vx, sx = PINS["VDDA"], PINS["VSS"]
-    rect(cell, "met1", vx - 0.6, ROW_Y - 0.24, -width / 2, ROW_Y + 0.24)
+    vx, sx = PINS["SVDD"][0], PINS["VSS"][0]
+    rect(cell, "met1", vx - 0.6, ROW_Y - 0.24, ROW_X, ROW_Y + 0.24)
     via(cell, "met1", "met3", vx - 0.5, ROW_Y - 0.24, vx + 0.5, ROW_Y + 0.24)
     rect(cell, "met3", vx - 0.5, 2.0, vx + 0.5, ROW_Y)
-    rect(cell, "met1", width / 2, ROW_Y + 2.48, sx + 0.6, ROW_Y + 2.96)
+    rect(cell, "met1", row_end, ROW_Y + 2.48, sx + 0.6, ROW_Y + 2.96)
     via(cell, "met1", "met3", sx - 0.5, ROW_Y + 2.48, sx + 0.5, ROW_Y + 2.96)
     rect(cell, "met3", sx - 0.5, 2.0, sx + 0.5, ROW_Y + 2.72)
 
-    # inputs down to their pins
-    for net in ("BAND", "TRIM0", "TRIM1"):
+    # inputs down to their pins, VIDLE straight up from its own
+    for net in INPUTS:
         px, py = points[net]
         rect(cell, "met3", px - BUS / 2, 2.0, px + BUS / 2, py)
+    points["VIDLE"] = (PINS["VIDLE"][0], 0.0)
     return points
 
 
@@ -136,14 +162,14 @@ def draw(lib):
     bus = {net: x for net, (x, _) in points.items()}
 
     tops = {}
-    for yb, cap, levels, fingers, gate, bias in UNITS:
-        ends, body = unit(cell, yb, cap, levels, fingers, gate, bias, bus)
+    for yb, cap, levels, fingers, gate, bias, pull in UNITS:
+        ends, body = unit(cell, yb, cap, levels, fingers, gate, bias, pull, bus)
         tops.update(ends)
     for net, y1 in tops.items():
         x, y0 = points[net]
         rect(cell, "met3", x - BUS / 2, y0, x + BUS / 2, y1)
 
-    # VSS spine: met1 up the centre gap, taking every switch body strip
+    # VSS spine: met1 up the centre gap, taking every body strip
     rect(cell, "met1", -0.2, ROW_Y + 2.5, 0.2, body + 0.145)
 
     # tank straps, over every top plate of their side. They run on past the
@@ -154,8 +180,8 @@ def draw(lib):
         x0, x1 = sorted((side * BAR[0], side * BAR[1]))
         ports[net] = ("met4", x0, top - 3.0, x1, top)
 
-    for net, x in PINS.items():
-        ports[net] = ("met3", x - 1.0, 0.0, x + 1.0, 2.0)
+    for net, (x, width) in PINS.items():
+        ports[net] = ("met3", x - width / 2, 0.0, x + width / 2, 2.0)
     for net, (layer, x0, y0, x1, y1) in ports.items():
         rect(cell, layer, x0, y0, x1, y1)
         label(cell, layer, net, (x0 + x1) / 2, (y0 + y1) / 2)

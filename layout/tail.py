@@ -85,12 +85,14 @@ def draw(lib):
     rect(cell, "met3", 0.0, 0.0, 33.3, YB + 0.8)
     rect(cell, "met3", 31.3, 0.0, 33.3, YC)
 
-    # XRSB between the SX line of the lower XMSB row and BAND
-    sx_end, band_end, _ = res_hpo(cell, 35.0, YB, 0.35, [7.5] * 4)
+    # XRSB between the SX line of the lower XMSB row and the VIDLE pin
+    sx_end, idle_end, _ = res_hpo(cell, 35.0, YB, 0.35, [7.5] * 4)
     rect(cell, "met2", x1, YB + 1.4, sx_end[0] + 0.16, YB + 1.8)
     via(cell, "met1", "met2", sx_end[0] - 0.16, YB + 1.4, sx_end[0] + 0.16, YB + 1.8)
-    via(cell, "met1", "met2", band_end[0] - 0.16, YB + 0.2, band_end[0] + 0.16, YB + 0.6)
-    rect(cell, "met2", band_end[0] - 0.16, 1.5, band_end[0] + 0.16, YB + 0.6)
+    via(cell, "met1", "met3", idle_end[0] - 0.22, YB + 0.15, idle_end[0] + 0.22, YB + 0.65)
+    rect(cell, "met3", 34.6, YB + 0.15, idle_end[0] + 0.22, YB + 0.65)
+    rect(cell, "met3", 34.6, 0.0, 35.4, YB + 0.65)
+    pin(cell, ports, "VIDLE", 34.2, 0.0, 35.8, 2.5)
 
     # XISB1 is the kit inverter, with a tap cell at each end of its row
     xi, yi = 41.0, 0.5
@@ -110,13 +112,13 @@ def draw(lib):
     via(cell, "met1", "met2", yx0, yi + 1.6, yx1, yi + 1.93)
     rect(cell, "met2", yx0, yi + 1.6, 45.4, yi + 1.93)
 
-    # inverter rails: VGND to the VSS column, VPWR down to the VDDA pin
+    # inverter rails: VGND to the VSS column, VPWR down to the SVDD pin
     rect(cell, "met1", 31.5, yi - 0.24, xi, yi + 0.24)
     via(cell, "met1", "met3", 31.5, yi - 0.24, 33.1, yi + 0.24)
     xr = xi + tap_w + inv_w
     via(cell, "met1", "met3", xr, yi + 2.48, xr + tap_w, yi + 2.96)
     rect(cell, "met3", 42.3, 0.0, 44.3, yi + 2.96)
-    pin(cell, ports, "VDDA", 42.3, 0.0, 44.3, 2.5)
+    pin(cell, ports, "SVDD", 42.3, 0.0, 44.3, 2.5)
 
     # BAND to the inverter input and XRSB
     rect(cell, "met2", 37.4, 1.5, ax0 - 0.16, 1.9)

@@ -535,6 +535,11 @@ def draw(lib):
         riser(cell, x, [TBUS[net], 66.6])
     hbus(cell, ref_end[0] - 0.2, 87.2, TBUS["REF"])
 
+    # REF out to the top edge for the switch idle level (core_levels)
+    x_ref = 96.0
+    hbus(cell, 87.2, x_ref + 0.2, TBUS["REF"])
+    riser(cell, x_ref, [TBUS["REF"]], top=TOP)
+
     # XCF1-4 in a 2 x 2 block on one bottom plate; the met4 strip down the
     # middle joins the top plates and takes VB to the buses and to the port
     for dx in (-31, 1):
@@ -557,6 +562,7 @@ def draw(lib):
     port("GP", x_gp - 1, TOP - 2, x_gp + 1, TOP)
     port("GN", W - x_gp - 1, TOP - 2, W - x_gp + 1, TOP)
     port("VB", CX - 1, TOP - 2, CX + 1, TOP)
+    port("REF", x_ref - 1, TOP - 2, x_ref + 1, TOP)
     x_vg = 8.2
     riser(cell, x_vg, [KBUS["VG"]], bottom=0)
     for name, x in (("VG", x_vg), ("PU", x_pu), ("FC", x_fc), ("HOLD", x_hold)):

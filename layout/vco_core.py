@@ -149,6 +149,7 @@ def placed(ports, dx, dy, flip=False):
 
 def draw(lib):
     import bank as bank_layout
+    import levels as levels_layout
     import tail as tail_layout
     import varbias as varbias_layout
     from parts import cuts
@@ -170,7 +171,7 @@ def draw(lib):
 
     # tank nodes: met5 from the pair spines to the coupler plates and up
     # over the bank's straps to the top edge
-    top = bank_top + 5.5
+    top = bank_top + 7.1
     for net, sign in (("TANKP", -1), ("TANKN", 1)):
         x = spines[net][0]
         for y in (2.5, 8.5, 14.5):
@@ -208,17 +209,33 @@ def draw(lib):
     vb, vb_ports = varbias_layout.draw(lib)
     (vx0, vy0), (vx1, vy1) = vb.bounding_box()
     vb_dx = -(vx0 + vx1) / 2
-    vb_dy = ty0 + tail_dy - 10.0 - vy1
+    vb_dy = ty0 + tail_dy - 14.0 - vy1
     cell.add(gdstk.Reference(vb, (vb_dx, vb_dy)))
     vb_pins = placed(vb_ports, vb_dx, vb_dy)
-    bottom = vb_dy + vy0 - 5.0
+    bottom = vb_dy + vy0 - 12.6
+
+    # switch levels right of the reference, REF over to them on met4
+    lv, lv_ports = levels_layout.draw(lib)
+    (lx0, ly0), (lx1, ly1) = lv.bounding_box()
+    lv_dx, lv_dy = vx1 + vb_dx + 2.0 - lx0, vy0 + vb_dy - ly0
+    cell.add(gdstk.Reference(lv, (lv_dx, lv_dy)))
+    lv_pins = placed(lv_ports, lv_dx, lv_dy)
+    _, rx0, ry0, rx1, ry1 = vb_pins["REF"]
+    _, fx0, fy0, fx1, fy1 = lv_pins["REF"]
+    yr = ry1 - 1.0
+    drop(cell, (rx0 + rx1) / 2, yr, "met3", "met4")
+    rect(cell, "met4", (rx0 + rx1) / 2 - 0.3, yr - 0.3, fx1, yr + 0.3)
+    rect(cell, "met4", fx0, fy0, fx1, yr + 0.3)
 
     # side lines on met5, joined by met4 bars to the blocks' pins
     left = -(max(edge + 2.5, 86.0) + 4.0)
     lines = {"BAND": left, "VTUNE": left - 3.2, "VG": left - 6.4, "PU": left - 9.6,
-             "VDDA": -left, "VSS": -left + 4.0}
+             "VDDA": -left, "VSS": -left + 4.0, "VIDLE": -left + 7.6, "SVDD": -left + 10.8}
     for net, x in lines.items():
         h = 1.2 if net in ("VDDA", "VSS") else 0.8
+        if net in ("VIDLE", "SVDD"):
+            rect(cell, "met5", x - h, bottom, x + h, top)
+            continue
         rect(cell, "met5", x - h, bottom, x + h, top)
         ports[net] = ("met5", x - h, bottom, x + h, bottom + 3.0)
 
@@ -232,20 +249,22 @@ def draw(lib):
         drop(cell, lines[net], y, "met4", "met5")
 
     ybar = ty0 + tail_dy
-    for k, net in enumerate(("BAND", "VDDA", "PU", "VG", "VSS")):
+    for k, net in enumerate(("BAND", "SVDD", "PU", "VG", "VSS", "VIDLE")):
         bar(net, tail_pins[net], ybar - 1.2 - 1.5 * k)
     yvb = vb_dy + vy0
     for k, net in enumerate(("VG", "PU")):
         bar(net, vb_pins[net], yvb - 1.4 - 1.6 * k)
     for k, net in enumerate(("VDDA", "VSS")):
         bar(net, vb_pins[net], yvb - 1.4 - 1.6 * k)
+    for k, net in enumerate(("VG", "VDDA", "VSS", "VIDLE", "SVDD")):
+        bar(net, lv_pins[net], yvb - 4.6 - 1.6 * k)
     for net in ("FC", "HOLD"):
         _, x0, y0, x1, y1 = vb_pins[net]
         rect(cell, "met3", x0, bottom, x1, y1)
         ports[net] = ("met3", x0, bottom, x1, bottom + 2.0)
 
     # bank controls and supplies at the top edge
-    for k, net in enumerate(("BAND", "VDDA", "VSS")):
+    for k, net in enumerate(("BAND", "SVDD", "VSS", "VIDLE")):
         bar(net, bank_pins[net], bank_top + 1.2 + 1.6 * k)
     for net in ("TRIM0", "TRIM1"):
         _, x0, y0, x1, y1 = bank_pins[net]
