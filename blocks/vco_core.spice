@@ -8,9 +8,9 @@ XPAIR TANKP TANKN S VSS vco_pair
 XBANK TANKP TANKN BAND TRIM0 TRIM1 VTUNE VG PU FC HOLD VIDLE SVDD VDDA VSS vco_capbank
 XTAIL T VG PU SBANDB VSS vco_tail
 
-* Supply of every switch driver, about 60 mV under VDDA while the tail runs
+* Supply of every switch driver, 50 to 70 mV under VDDA while the tail runs
 * and VDDA in power-down, when VG is at VSS.
-XRSV VDDA SVDD VSS sky130_fd_pr__res_high_po W=0.35 L=3  $ about 2.6 kohm
+XRSV VDDA SVDD VSS sky130_fd_pr__res_high_po W=0.35 L=2  $ about 1.8 kohm, 50 to 70 mV with the mirror quarter
 XMSV SVDD VG VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a quarter of a mirror unit, 25 uA
 
 * band driver for the source node

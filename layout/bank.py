@@ -9,7 +9,7 @@ from parts import SD, drop, kit_cell, label, mim, mos, rect, res_hpo, via  # noq
 
 GAP = 1.0                # between the two halves of a switch, on the centre line
 LEVEL = 5.1              # pitch of the switch levels
-RES = [7.5] * 4          # 30 um bias resistors, folded to the height of a trim cap
+RES = {12.0: [7.5] * 4, 26.7: [3.75] * 4}   # bias resistors by cap side: 30 um for a trim unit, 15 um for the band unit
 RES_X = 4.4              # width of a folded resistor
 BUS = 0.4                # width of a met3 control bus
 ROW_Y = 3.0              # kit cell row, above the bottom pins
@@ -74,7 +74,7 @@ def unit(cell, yb, cap, levels, fingers, gate, bias, pull, bus):
     # bias resistors, outer end on the plate and inner end on the bias route
     for side in (-1, 1):
         x0 = -(xs + 1.0 + RES_X) if side < 0 else xs + 1.0
-        first, last, _ = res_hpo(cell, x0, yb, 0.35, RES)
+        first, last, _ = res_hpo(cell, x0, yb, 0.35, RES[cap])
         outer, inner = (first, last) if side < 0 else (last, first)
         via(cell, "met1", "met3", outer[0] - 0.2, outer[1] - 0.5, outer[0] + 0.2, outer[1] + 0.5)
         via(cell, "met1", "met2", inner[0] - 0.2, inner[1] - 0.2, inner[0] + 0.2, inner[1] + 0.2)
@@ -84,10 +84,10 @@ def unit(cell, yb, cap, levels, fingers, gate, bias, pull, bus):
 
     # pull-down of one plate above its half, gate on the unit's bus
     yp = ys + levels * LEVEL
-    width = 0.5 + 2 * SD
+    width = 0.15 + 2 * SD
     x0 = PULL_X if pull > 0 else -PULL_X - width
     sds = ["VSS", "X"] if pull > 0 else ["X", "VSS"]
-    pl, (px0, px1), ptap = mos(cell, x0, yp, "n", 1.0, 0.5, [gate], sds)
+    pl, (px0, px1), ptap = mos(cell, x0, yp, "n", 1.0, 0.15, [gate], sds)
     cx = px0 + 0.165 if pull > 0 else px1 - 0.165
     rect(cell, "met1", cx - 0.13, yp - 0.4, cx + 0.13, yp + 0.1)
     rect(cell, "met1", -0.2, ptap - 0.145, x0 if pull > 0 else px1, ptap + 0.145)

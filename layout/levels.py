@@ -24,8 +24,8 @@ def draw(lib):
     sv, (sx0, sx1), _ = mos(cell, 7.0, Y0, "n", 1.0, 0.5, ["VG"], ["SVDD", "VSS"])
 
     # XRI from VSS (first end) to VIDLE (last end), XRSV from SVDD up to VDDA
-    ri_vss, ri_idle, _ = res_hpo(cell, 10.0, 1.0, 0.35, [11.0, 11.0])
-    sv_low, sv_high, _ = res_hpo(cell, 14.0, 1.0, 0.35, [3.0])
+    ri_vss, ri_idle, _ = res_hpo(cell, 10.0, 1.0, 0.35, [5.5, 5.5])
+    sv_low, sv_high, _ = res_hpo(cell, 14.0, 1.0, 0.35, [2.0])
 
     # XCI, top plate on VIDLE, its bottom plate 2 um clear of the risers
     mim(cell, 3.5, 14.0, 15.0, 15.0)

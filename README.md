@@ -132,6 +132,7 @@ From the top, the core holds the switched band and trim units, the coupling MIMs
 | layout/bank.py | band and trim units with their switches and drivers |
 | layout/tail.py | tail mirror, power-down switch, C_big, C_S and its band switch |
 | layout/varbias.py | varactor gate reference, wake-up buffer, FC and HOLD paths |
+| layout/levels.py | switch idle level VIDLE (follower of the reference) and the drivers' supply SVDD |
 
 Magic writes each poly finger as a transistor of its own, which made the top bench six times slower. `cuyra/fingers.py` joins the fingers of each device into one instance with nf fingers before simulation (doc/notes/extracted-fingers.md), and signoff checks that netlist against the schematic. Only capacitance is extracted. The picture is drawn by `make layout-png`.
 
@@ -144,7 +145,7 @@ Magic writes each poly finger as a transistor of its own, which made the top ben
 | benches/ | ngspice decks (top, pd, kgain, tailfilter, buf, inductors, seq_cells, pushing, gatenoise, wakebuf), the common harness and the divider-latch load |
 | rtl/ | the sequencer in SystemVerilog |
 | scripts/, mk/ | synthesis to sky130_fd_sc_hd, the SPICE netlist writer, and the make targets for the crossings and the long run |
-| cuyra/ | measurement code, the trim search (cover bench), the top bench's post-processing, the finger joining of the extracted core and the gm/ID characterisation |
+| cuyra/ | measurement code, the trim search (cover bench), the oxide bench over every device on the tank and S, the top bench's post-processing, the finger joining of the extracted core and the gm/ID characterisation |
 | char/tables/ | gm/ID tables written by `make gmid` (committed with their generator) |
 | tests/ | pytest tests; inputs the project writes go in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the whole VCO, the drawn core), the locked limits and the open items |
