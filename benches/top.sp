@@ -136,39 +136,39 @@ meas tran vox_bf max vox_buf from=40n to=70n
 let vox_sw = 0
 let vox_now = abs(v(xdut.xcore.xbank_bandb) - v(xdut.xcore.xbank_bxp))
 meas tran vox_one max vox_now from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 let vox_now = abs(v(xdut.xcore.xbank_bandb) - v(xdut.xcore.xbank_bxn))
 meas tran vox_one max vox_now from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 let vox_now = abs(v(xdut.xcore.xbank_trim0g) - v(xdut.xcore.xbank_t0xp))
 meas tran vox_one max vox_now from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 let vox_now = abs(v(xdut.xcore.xbank_trim0g) - v(xdut.xcore.xbank_t0xn))
 meas tran vox_one max vox_now from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 let vox_now = abs(v(xdut.xcore.xbank_trim1g) - v(xdut.xcore.xbank_t1axp))
 meas tran vox_one max vox_now from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 let vox_now = abs(v(xdut.xcore.xbank_trim1g) - v(xdut.xcore.xbank_t1axn))
 meas tran vox_one max vox_now from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 let vox_now = abs(v(xdut.xcore.xbank_trim1g) - v(xdut.xcore.xbank_t1bxp))
 meas tran vox_one max vox_now from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 let vox_now = abs(v(xdut.xcore.xbank_trim1g) - v(xdut.xcore.xbank_t1bxn))
 meas tran vox_one max vox_now from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 let vox_now = abs(v(xdut.xcore.sbandb) - v(xdut.xcore.sx))
 meas tran vox_one max vox_now from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 meas tran vox_one max v(xdut.xcore.xbank_bandb) from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 meas tran vox_one max v(xdut.xcore.xbank_trim0g) from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 meas tran vox_one max v(xdut.xcore.xbank_trim1g) from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 meas tran vox_one max v(xdut.xcore.sbandb) from=40n to=70n
-let vox_sw = vox_one > vox_sw ? vox_one : vox_sw
+let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 compose vox_all values $&vox_vp $&vox_vn $&vox_pr $&vox_pd $&vox_bf $&vox_sw
 let vox_max_v = vecmax(vox_all)
 let tail_settle_pct = 100*abs(tran1.itail_release - itail_final)/itail_final

@@ -23,7 +23,7 @@ A dual-band NMOS LC VCO on SKY130 for the serializer clock of a burst-mode optic
    vco_seq (SystemVerilog, kit cells): REFCLK, EN --> PU, FC, HOLD, READY
 ```
 
-The varactor gates are AC coupled to the tank and biased from a reference referred to VSS (two diode-connected nfet_01v8 fed by a copy of IREF, 1.24 V at tt) through 0.5 Mohm each, so slow supply changes do not move the frequency and the gate network adds little noise. Waking up takes three phases. While FC is high (3 REFCLK cycles after EN), the fast-charge replica drives VG, and a unity-gain wake-up buffer copies the reference onto the filter node VB and onto both gates. While HOLD is high (from FC's fall to READY, 7 more cycles), the IREF diode finishes VG past R_F and the gates are held on VB through about 1.6 kohm. When READY rises every node that sets the frequency or the swing is at its running value and left to its own filter.
+The varactor gates are AC coupled to the tank and biased from a reference referred to VSS (two diode-connected nfet_01v8 fed by a copy of IREF, 1.24 V at tt) through 0.5 Mohm each, so slow supply changes do not move the frequency and the gate network adds little noise. An off band or trim switch, and C_S's band switch, idles with its channel on VIDLE, a source follower of that reference (about 0.6 V), and every switch driver runs on SVDD, 50 to 70 mV under VDDA, so the tank swing keeps each switch's oxide within 1.98 V in both states (doc/notes/switch-oxide.md). Waking up takes three phases. While FC is high (3 REFCLK cycles after EN), the fast-charge replica drives VG, and a unity-gain wake-up buffer copies the reference onto the filter node VB and onto both gates. While HOLD is high (from FC's fall to READY, 7 more cycles), the IREF diode finishes VG past R_F and the gates are held on VB through about 1.6 kohm. When READY rises every node that sets the frequency or the swing is at its running value and left to its own filter.
 
 ## Getting started
 
@@ -123,7 +123,7 @@ vco_core is drawn by `layout/vco_core.py` with gdstk and checked by signoff with
 
 ![vco_core layout](doc/vco_core_layout.png)
 
-From the top, the core holds the switched band and trim units, the coupling MIMs with the varactors under them, the cross-coupled pair, the tail with C_S and C_big, and the varactor gate reference. The tank column is mirror-symmetric about its centre line. TANKP and TANKN run on met5 from the pair to the MIM top plates, GP and GN come up the two sides from the reference, and the control and supply lines run on met5 along the outer edges. The pair is interdigitated in ABBA units with a shorted dummy finger at each row end, and the reference's mirrors and input pair are interdigitated or common-centroid. The kit's inverters, gates and delay cells are placed as kit cells with tap cells.
+From the top, the core holds the switched band and trim units, the coupling MIMs with the varactors under them, the cross-coupled pair, the tail with C_S and C_big, and the varactor gate reference with the switch levels (VIDLE, SVDD) to its right. The tank column is mirror-symmetric about its centre line. TANKP and TANKN run on met5 from the pair to the MIM top plates, GP and GN come up the two sides from the reference, and the control and supply lines run on met5 along the outer edges. The pair is interdigitated in ABBA units with a shorted dummy finger at each row end, and the reference's mirrors and input pair are interdigitated or common-centroid. The kit's inverters, gates and delay cells are placed as kit cells with tap cells.
 
 | File | Draws |
 |---|---|
