@@ -119,7 +119,7 @@ The worst phase noise over the four corners is -112.0 dBc/Hz (tt, high band), fr
 
 ## Layout
 
-vco_core is drawn by `layout/vco_core.py` with gdstk and checked by signoff with Magic and netgen (LVS) and with both the KLayout deck and Magic's full rules (DRC). `make layout` writes `build/gds/vco_core.gds` and the netlist that the benches simulate. The core measures 195.5 um by 420.8 um (82,603 um², the figure vco_core.area_um2 of `signoff run signoff/vco_core.toml`).
+vco_core is drawn by `layout/vco_core.py` with gdstk and checked by signoff with Magic and netgen (LVS) and with both the KLayout deck and Magic's full rules (DRC). `make layout` writes `build/gds/vco_core.gds` and the netlist that the benches simulate. The core measures 202.7 um by 434.0 um (87,972 um², the figure vco_core.area_um2 of `signoff run signoff/vco_core.toml`).
 
 ![vco_core layout](doc/vco_core_layout.png)
 
