@@ -37,7 +37,7 @@ VIDLE is 0 V in power-down and follows REF. The plates then charge through their
 | band plate (off) | 37 | 129 | 264 | 437 | 542 | 588 | 604 mV |
 | SX (off) | -298 | -130 | 26 | 260 | 414 | 528 | 580 mV |
 
-VIDLE is within 2% of its final level 50 ns after EN, and it creeps up by a further 10 mV as the plates draw less current. The off trim plates follow it within 1% by READY. The off band plates are still 10% low at READY (542 against 604 mV) and within 3% 110 ns after EN. SX sets only the tail filter, not the tank frequency. The frequency after READY at ff_hot reads -0.066% (low band) and -0.074% (high band), against -0.068% and -0.067% in the sign-off run at d4b5922. If the plates are to be settled well inside the wake-up at every corner, a switch from each band plate to VIDLE while FC is high would do it once REF is up within FC.
+VIDLE is within 2% of its final level 50 ns after EN, and it creeps up by a further 10 mV as the plates draw less current. The off trim plates follow it within 1% by READY. The off band plates are still 10% low at READY (542 against 604 mV) and within 3% 110 ns after EN. SX sets only the tail filter, not the tank frequency. The frequency after READY at ff_hot reads -0.066% (low band) and -0.074% (high band), against -0.068% and -0.067% in the sign-off run at d4b5922, and it has hardly moved at tt and ss_cold, where the late reference still dominates (Figures). At ss_cold REF is up only about 25 ns after EN, and the off band plates are 26% low at READY (450 against 610 mV, same 150 ns run at ss_cold). If the plates are to be settled well inside the wake-up at every corner, a switch from each band plate to VIDLE while FC is high would do it once REF is up within FC.
 
 ## Figures
 
@@ -48,12 +48,19 @@ Runs are `signoff sim signoff/vco.toml BENCH --corner C --samples 0 -j 2 --out b
 | oxide_all | ff_hot | 2.388, 2.330 V | 1.985, 1.985 V |
 | oxide_all | tt | – | 1.804, 1.805 V |
 | oxide_all | ss_cold | – | 1.686, 1.666 V |
-| oxide_stress (top, switch nodes added) | ff_hot | 1.244 V worst over the corners (varactors, pair, buffer) | see below |
+| oxide_stress (top, switch nodes added) | ff_hot | 1.244 V worst over the corners (varactors, pair, buffer only) | 1.936, 1.932 V |
+| oxide_stress (top, switch nodes added) | tt | 1.215, 1.206 V | 1.746, 1.748 V |
+| oxide_stress (top, switch nodes added) | ss_cold | – | 1.564, 1.561 V |
 | loop_gain | ss_hot | 2.839, 2.65 | 2.754, 2.589 |
 | band_cover | ss_hot | 46.33, 176.4 MHz (worst corner) | 40.63, 184.8 MHz |
 | supply_pushing | ss_cold | -37.6, -59 MHz/V (worst corner) | -47, -68 MHz/V |
 | powerdown_current | ff_hot | 1.602 uA | 1.611 uA (0.259 uA of it from VDDA) |
+| oxide_all | ss_hot | – | 1.623, 1.624 V |
+| band_cover | ff_hot | – | 59.31, 189.5 MHz |
+| supply_pushing | ff_hot | – | -8, -0.2 MHz/V |
 | wake_frequency | ff_hot | -0.068, -0.067% | -0.066, -0.074% |
+| wake_frequency | tt | 0.282, 0.39% | 0.289, 0.38% |
+| wake_frequency | ss_cold | 2.247, 3.46% | 2.28, 3.431% |
 | supply_current | tt | 6.928, 5.495 mA | 7.105, 5.591 mA |
 
 The oxide bench takes about 110 s of CPU time per corner and band (four settled points of 9 and 6 ns after an operating point).
