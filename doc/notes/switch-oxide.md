@@ -62,6 +62,9 @@ Runs are `signoff sim signoff/vco.toml BENCH --corner C --samples 0 -j 2 --out b
 | wake_frequency | tt | 0.282, 0.39% | 0.289, 0.38% |
 | wake_frequency | ss_cold | 2.247, 3.46% | 2.28, 3.431% |
 | supply_current | tt | 6.928, 5.495 mA | 7.105, 5.591 mA |
+| tail_filter | tt, ss_hot, ff_hot | 1.044, 1.046 at tt, 1.035 to 1.072 | 1.045, 1.040 at tt, 1.028 to 1.065 |
+| phase_noise (model) | tt | -116.5, -112.0 dBc/Hz | -116.5, -112.1 dBc/Hz |
+| model_swing | tt | 13.93, 12.4% | 14.1, 12.25% |
 
 The oxide bench takes about 110 s of CPU time per corner and band (four settled points of 9 and 6 ns after an operating point).
 
