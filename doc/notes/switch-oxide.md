@@ -27,7 +27,7 @@ The drawn changes are the bank's driver row and pull-downs (layout/bank.py), XRS
 
 ## Wake-up
 
-VIDLE is 0 V in power-down and follows REF. The plates then charge through their idle resistors, and an off band plate charges more slowly than its RC, because the junctions clip the tank swing while the plate is still low. The band unit's resistors were therefore halved to 13.5 kohm. The table gives the plates' 2 ns mean after EN at ff_hot in the high band, code 0 (a 150 ns run of the top bench's first phase with the extracted core, build/dev/wake, READY at 75.6 ns). REF itself is up only 12 to 15 ns after EN at ff_hot until the lead's wake-up repair lands.
+VIDLE is 0 V in power-down and follows REF. The plates then charge through their idle resistors, and an off band plate charges more slowly than its RC, because the junctions clip the tank swing while the plate is still low. The band unit's resistors were therefore halved to 13.5 kohm. The table gives the plates' 2 ns mean after EN at ff_hot in the high band, code 0 (a 150 ns run of the top bench's first phase with the extracted core, build/dev/wake, READY at 75.6 ns). REF itself is up only 12 to 15 ns after EN at ff_hot, until the reference's own wake-up is repaired (doc/notes/varbias-ss-hot-wake.md).
 
 | Node | 15 ns | 20 ns | 30 ns | 50 ns | 75 ns | 110 ns | 148 ns |
 |---|---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ VIDLE is 0 V in power-down and follows REF. The plates then charge through their
 | band plate (off) | 37 | 129 | 264 | 437 | 542 | 588 | 604 mV |
 | SX (off) | -298 | -130 | 26 | 260 | 414 | 528 | 580 mV |
 
-VIDLE is within 2% of its final level 50 ns after EN, and it creeps up by a further 10 mV as the plates draw less current. The off trim plates follow it within 1% by READY. The off band plates are still 10% low at READY (542 against 604 mV) and within 3% 110 ns after EN. SX sets only the tail filter, not the tank frequency. The frequency after READY at ff_hot reads -0.066% (low band) and -0.074% (high band), against -0.068% and -0.067% in the sign-off run at d4b5922, and it has hardly moved at tt and ss_cold, where the late reference still dominates (Figures). At ss_cold REF is up only about 25 ns after EN, and the off band plates are 26% low at READY (450 against 610 mV, same 150 ns run at ss_cold). If the plates are to be settled well inside the wake-up at every corner, a switch from each band plate to VIDLE while FC is high would do it once REF is up within FC.
+VIDLE is within 2% of its final level by READY, and it creeps up by a further 10 mV as the plates draw less current. The off trim plates follow it within 1% by READY. The off band plates are still 10% low at READY (542 against 604 mV) and within 3% 110 ns after EN. SX sets only the tail filter, not the tank frequency. The frequency after READY at ff_hot reads -0.066% (low band) and -0.074% (high band), against -0.068% and -0.067% in the sign-off run at d4b5922, and it has hardly moved at tt and ss_cold, where the late reference still dominates (Figures). At ss_cold REF is up only about 25 ns after EN, and the off band plates are 26% low at READY (450 against 610 mV, same 150 ns run at ss_cold). If the plates are to be settled well inside the wake-up at every corner, a switch from each band plate to VIDLE while FC is high would do it once REF is up within FC.
 
 ## Figures
 
