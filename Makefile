@@ -15,6 +15,7 @@ include mk/seq.mk
 include mk/gmid.mk
 include mk/crossings.mk
 include mk/longrun.mk
+include mk/varactor_dc.mk
 include mk/layout.mk
 include mk/datasheet.mk
 

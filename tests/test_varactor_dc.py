@@ -1,0 +1,30 @@
+import numpy as np
+import pytest
+
+from cuyra import varactor_dc
+
+
+def test_average_takes_whole_cycles_from_an_offset_grid():
+    # a 2 mA sine on 5 ps points that miss the window's start by 1.4 ps
+    time = np.arange(0, 480e-9, 5e-12) + 1.4e-12
+    values = 1e-8 + 2e-3 * np.sin(2 * np.pi * varactor_dc.F0 * time)
+    mean = varactor_dc.average(time, values, *varactor_dc.LATE[:1], varactor_dc.LATE[1] - 1e-11)
+    whole = varactor_dc.average(time, values, 900 / varactor_dc.F0, 1200 / varactor_dc.F0)
+    assert whole == pytest.approx(1e-8, abs=2e-10)
+    assert abs(mean - 1e-8) > 1e-9
+
+
+def test_deck_rewrites_only_the_settings():
+    template = varactor_dc.DECK.read_text()
+    case = varactor_dc.Case("x", "gear", "1p", "reltol=1e-6", temp=85, linear=True)
+    text = varactor_dc.deck_text(case, template)
+    assert text.splitlines()[0] == template.splitlines()[0]
+    assert ".param tstep=1p tmax=1p" in text
+    assert ".options method=gear maxord=2 reltol=1e-6" in text
+    assert ".temp 85" in text
+    assert "XMV " not in text and "CLIN vt gate" in text
+
+
+def test_every_run_has_its_own_name():
+    names = [case.name for case in varactor_dc.CASES]
+    assert len(names) == len(set(names))

@@ -1,11 +1,100 @@
-# Gates settle above VB, and the high band locks to REFCLK
+# Gates above VB: a charge error of ngspice, not of the varactor
 
-The long run (doc/longrun.md, tt, code 1, mid tuning, schematic) read the settled run 0.278% (band 0) and 0.160% (band 1) above the final frequency, and the cover point 0.344% and 0.278% above it, where 0.05% was wanted.
+The varactor gates (GP and GN) are coupled to the tank through 8.1 pF of MIM and biased from VB through 0.5 Mohm, so their mean can only settle on VB. In the 2.5 us long run (doc/longrun.md, tt, extracted core) they climbed 3 to 11 mV above VB instead, and the frequency followed them down. Such a climb needs a DC current through the varactor (an nfet_01v8 MOS capacitor, W = 540 um, L = 0.5 um, nf = 270, source and drain on VTUNE, body on VSS), which no MOS capacitor carries.
 
-The offset pass assumes that the gates' mean settles on VB, because their only DC path is the 53 kohm resistor. In the run it does not. In band 0 the gates reach 1506.2 mV after 2 us while VB reaches 1497.5 mV (1492.6 mV at the operating point), so each gate sources about 160 nA into VB. The frequency moves by about -0.43 MHz for each mV on the gates, which is the whole error. The nfet_01v8 model has igcmod = igbmod = 0 and the MIM and res_high_po models are linear, so the source of that current is not known yet. A small deck with one varactor (W = 540 um, L = 0.5 um), its four MIM plates and its 53 kohm resistor, driven by an ideal 3.125 GHz sine of 0.55 V peak on the tank side, VB held at 1.4926 V and VTUNE at 0.9 V through 1 kohm, shows the same current with nothing else around it. After 1 us the gate's mean sat at 1.570 V with a 5 ps step and 1.636 V with a 1 ps step, and about 1.3 uA (5 ps) and 2.4 uA (1 ps) flowed from VTUNE through the varactor into the gate and out to VB. The current grows with a finer step, so it is not plain integration error that vanishes as the step shrinks. It comes from the varactor's model as ngspice evaluates it under a large swing, and its cause is still open.
+The current comes from ngspice's numerics. At the default reltol of 1e-3 every time step leaves a small charge error on the nonlinear capacitances, whose sign depends on the waveform, not on chance, so it adds up to a DC current. It grows as the step shrinks (with 1 ps it is larger than with 5 ps) and falls with reltol alone. vntol, abstol and chgtol change nothing at the default reltol. At reltol = 1e-7 less than 0.2 nA is left at the gate for any step, which is the resolution of the bench. The model itself gives the gate no DC path, so none flows in the real IP either.
 
-In band 1 the frequency stops at exactly 3125.000 MHz from about 250 ns, the 20th harmonic of REFCLK. The oscillator injection-locks to the sequencer's clock. The earlier 400 ns diagnostic run showed the same jump at about 240 ns, together with a step in VTUNE's mean. The high band's long-run figure is therefore not its free-running frequency.
+## What the model can carry
 
-A second single-device deck (the same varactor and MIM, the gate tied to a 1.49 V source through 5 kohm, so that it settles within 400 ns) gave the steady current directly. Averaged from 300 to 400 ns, 0.11 uA flowed out of the gate into the source with a 5 ps step and 0.68 uA with a 1 ps step, all of it supplied from VTUNE. A real gate passes no such current.
+The kit's card for this size (nshort_model.29, L = 0.5 to 1 um, W = 1 to 3 um per finger) has igcmod = igbmod = 0 (no gate tunnelling), rgatemod = 0 and agidl = 0 with no agisl (no GIDL or GISL). The only DC path is the source and drain junctions to the body (jss = 2.75e-3 A/m2, jsws = 6e-10 A/m) plus gmin, and it runs from VTUNE to VSS without touching the gate. At the bias point (gate 1.24 V, VTUNE 0.9 V) the operating point of the bench reads:
 
-Nothing is fixed yet. The wake_frequency row reads against the settled run, so it carries the same error of about +0.2% on the first circuit. The gate resistors are now 0.5 Mohm, so the same current would take the gates much further from VB, but with a 5 us time constant. The long run has not been repeated on the new gate bias.
+| Temperature | Gate | VTUNE to body |
+|---|---|---|
+| 27 C | 0 | 2.4 pA |
+| 85 C | 0 | 278 pA |
+
+This leakage is real, and the real IP carries it too (both varactors together load VTUNE's source with about 0.56 nA at 85 C). It does not move the gates.
+
+## The bench
+
+`benches/varactor_dc.sp` holds the core's varactor XMVP and its four coupling MIMs. The tank side is driven by a 3.125 GHz sine of 0.45 V peak on 1.8 V, VTUNE is 0.9 V through 1 kohm and the gate is held at 1.24 V through 5 kohm, so that its mean settles in about 50 ns. `make varactor_dc` runs it once for each method, step and tolerance set (`cuyra/varactor_dc.py`) and writes the table to `build/varactor_dc/table.md`. It takes about 3 minutes on two cores.
+
+Each run lasts 1500 drive cycles. The currents are averaged over cycles 1200 to 1500, and the gate current also over cycles 900 to 1200. The two gate readings agree within 2 nA in every run, so the windows are in steady state. The averaging is done in Python and not with `meas avg`, because `meas avg` starts at the first time point after `from=`. Here that point was 1.4 ps late, and with a few mA of AC current in the capacitor branches it read 30 nA through three linear capacitors in series. The top deck's own `meas avg` lines average node voltages from a zero crossing, where this matters much less.
+
+The currents are given in nA. Gate is the current from the gate through 5 kohm into the bias, so a positive value lifts the gate above it, and the next column is what that current would do through 0.5 Mohm. VTUNE is the current that the VTUNE source supplies, and body is the current from the body into VSS. The drive column is the DC current through the MIMs. It reads zero in every trap run, so the MIMs themselves are not the cause. All runs are at tt and 27 C unless marked.
+
+| Method | Step | Options | Gate | On 0.5 Mohm | VTUNE | Body |
+|---|---|---|---|---|---|---|
+| trap | 5 ps | defaults | -59.0 | -29.5 mV | +1207.6 | +1266.7 |
+| trap | 2 ps | defaults | +1946.2 | +973 mV | +10583 | +8636 |
+| trap | 1 ps | defaults | +754.0 | +377 mV | +5520.6 | +4766.5 |
+| trap | 4 ps | defaults | -719.9 | -360 mV | +1617.7 | +2337.7 |
+| trap | 8 ps | defaults | +49.7 | +24.8 mV | +629.7 | +580.2 |
+| gear, order 2 | 5 ps | defaults | -192.5 | -96.2 mV | +1035.0 | +1227.5 |
+| trap | 5 ps | vntol = 1e-8 | -59.0 | -29.5 mV | +1207.6 | +1266.7 |
+| trap | 5 ps | reltol = 1e-4 | +35.0 | +17.5 mV | +53.7 | +18.8 |
+| trap | 1 ps | reltol = 1e-4 | -949.4 | -475 mV | +971.6 | +1921.0 |
+| gear, order 2 | 5 ps | reltol = 1e-4 | +25.7 | +12.9 mV | +39.5 | +13.8 |
+| trap | 5 ps | reltol = 1e-5 | +30.4 | +15.2 mV | +46.6 | +16.2 |
+| trap | 5 ps | reltol = 1e-5, abstol = 1e-14, vntol = 1e-8, chgtol = 1e-17 | +30.4 | +15.2 mV | +46.6 | +16.2 |
+| trap | 1 ps | the same | +7.4 | +3.7 mV | +12.4 | +5.0 |
+| gear, order 2 | 1 ps | the same | +5.5 | +2.7 mV | +9.2 | +3.7 |
+| trap | 8 ps | reltol = 1e-6 | +1.3 | +0.65 mV | +2.1 | +1.0 |
+| trap | 5 ps | reltol = 1e-6 | +1.5 | +0.74 mV | +2.4 | +0.9 |
+| trap | 4 ps | reltol = 1e-6 | +2.2 | +1.1 mV | +3.5 | +1.3 |
+| trap | 1 ps | reltol = 1e-6 | +7.1 | +3.5 mV | +10.9 | +3.9 |
+| trap | 5 ps | reltol = 1e-6, abstol = 1e-15, vntol = 1e-9, chgtol = 1e-18 | +0.7 | +0.33 mV | +1.1 | +0.5 |
+| trap | 0.5 ps | the same | +3.5 | +1.8 mV | +5.4 | +1.9 |
+| trap | 5 ps | reltol = 1e-7, vntol = 1e-10 | +0.0 | +0.02 mV | +0.1 | +0.1 |
+| trap | 1 ps | the same | +0.2 | +0.10 mV | +0.3 | +0.1 |
+| trap, 85 C | 5 ps | the same | +0.1 | +0.06 mV | +0.5 | +0.4 |
+
+Three controls were run with the same deck.
+
+- With a linear capacitor of the varactor's mean capacitance over the swing (1.03 pF) and 0.33 pF for its junctions in its place, every current reads 0.0 nA (trap at 5 ps and 1 ps with default options, and at 5 ps with reltol = 1e-5). The bench and its averaging add nothing.
+- With VTUNE held at AC ground by 20 pF, as the two varactors of the core hold it by cancelling each other's fundamental, the varactor sees the whole swing. With default options the gate reads -84.9 nA, and with reltol = 1e-6, abstol = 1e-15, vntol = 1e-9, chgtol = 1e-18 it reads +0.4 nA.
+- At 85 C with reltol = 1e-7 the body carries 0.4 nA, close to the 0.28 nA of junction leakage at the operating point, and the gate 0.1 nA.
+
+The first single-device table of this note, averaged over 300 to 400 ns (312.5 cycles) with `meas avg`, read -0.154 uA (trap, 5 ps) and -0.072 uA (trap, 2 ps, reltol = 1e-5 and the tight set). Most of the second figure came from the half cycle in its window.
+
+## Method and tolerances for the benches that read the gates
+
+Every bench whose reading depends on the gates' DC (the top bench's runs, the cover bench's frequency runs and the long run) should keep trap and its present step and run with reltol = 1e-6. A finer step makes the error larger at any reltol, gear is no better than trap at the same step, and gear's damping would lower the tank's swing. The tight set with vntol = 1e-9 and abstol = 1e-15 stopped the top bench at 50 fs ("Timestep too small", node en), so only reltol is changed.
+
+The option line, in `benches/top.sp` after the includes:
+
+```
+* The varactors' charge error otherwise puts tens of nA of DC through the gates (doc/notes/longrun-gates-above-vb.md).
+.options reltol=1e-6
+```
+
+and in `cuyra/cover.py`, in `deck_text` after the `.include` lines:
+
+```
+        ".options reltol=1e-6",
+```
+
+The long run picks both up, because it reruns the deck that signoff writes from `benches/top.sp` and runs the cover point through `cuyra/cover.py`.
+
+The cost was measured on the top bench at tt in the low band, one run each, with `signoff sim signoff/vco.toml top --corner tt --samples 0 -j 1 --at band=0 --out build/dev/top_base` for today's options and with a scratch copy of the configuration and of `benches/top.sp` carrying the option line (`signoff sim build/scratch/vco_r6only.toml top --corner tt --samples 0 -j 1 --at band=0 --out build/dev/top_r6only`, and so on).
+
+| Options | fsettled_mhz | fready_err_pct | Time points in the settled run | CPU | Wall |
+|---|---|---|---|---|---|
+| defaults | 2560.706 | 0.282 | 14146 | 237 s | 3 min 58 s |
+| reltol = 1e-5 | 2561.002 | 0.283 | 18081 | 401 s | 6 min 42 s |
+| reltol = 1e-6 | 2561.444 | 0.283 | 38014 | 787 s | 13 min 21 s |
+| reltol = 1e-7 | R7_FSETTLED | R7_FREADY | R7_POINTS | R7_CPU | R7_WALL |
+
+A top run costs 3.3 times as much with reltol = 1e-6. The error of the wake-up reading (row wake_frequency) does not move, so that open row is not a numerical effect. The settled frequency moves up by 0.74 MHz (0.029%), and nearly all of that is not the gates (their mean moved by 0.2 mV, which is 0.1 MHz). ngspice's step control also reads reltol, so the settled run takes 1.8 ps steps on average instead of 5 ps. Trap lowers the frequency of an LC tank by about (w h)^2 / 12, which is 0.054% at 5 ps and 2.56 GHz and 0.007% at 1.8 ps. Runs whose frequencies are compared must therefore share their options and their step. The cover bench's 4 ps step against the top bench's 5 ps accounts for most of the 0.022% between the cover point and the settled run in doc/longrun.md.
+
+## The long run with reltol = 1e-6
+
+LONG_R6
+
+## Reading the long run
+
+The gates have no DC path but their resistors, so their final mean is VB. A long run shows the final frequency only when the gates' mean over the last window sits on VB. We read the final frequency over the last 200 ns, as now, and accept it only if the gates' mean over the same whole cycles is within 0.5 mV of VB (about 0.2 MHz). A run at the default reltol fails this check, and its final frequency is not the circuit's. The long run and the short readings compared with it must use the same options, because reltol changes the settled frequency by up to 0.03% through the step.
+
+## High band at 3125 MHz
+
+In the first long run (schematic, first circuit, gates on 53 kohm) the high band stopped at exactly 3125.000 MHz from about 250 ns, the 20th harmonic of REFCLK, together with a step in VTUNE's mean. The run on the present circuit (doc/longrun.md) ends at 3209 MHz and shows no such lock.
