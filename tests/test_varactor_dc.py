@@ -4,14 +4,12 @@ import pytest
 from cuyra import varactor_dc
 
 
-def test_average_takes_whole_cycles_from_an_offset_grid():
-    # a 2 mA sine on 5 ps points that miss the window's start by 1.4 ps
-    time = np.arange(0, 480e-9, 5e-12) + 1.4e-12
-    values = 1e-8 + 2e-3 * np.sin(2 * np.pi * varactor_dc.F0 * time)
-    mean = varactor_dc.average(time, values, *varactor_dc.LATE[:1], varactor_dc.LATE[1] - 1e-11)
-    whole = varactor_dc.average(time, values, 900 / varactor_dc.F0, 1200 / varactor_dc.F0)
-    assert whole == pytest.approx(1e-8, abs=2e-10)
-    assert abs(mean - 1e-8) > 1e-9
+def test_average_reads_the_dc_of_whole_cycles_on_an_offset_grid():
+    # 2 mA of capacitor current on 5 ps points that miss the window's ends by 1.4 ps
+    time = np.arange(0, 481e-9, 5e-12) + 1.4e-12
+    values = 1e-8 + 2e-3 * np.cos(2 * np.pi * varactor_dc.F0 * time)
+    for window in (varactor_dc.EARLY, varactor_dc.LATE):
+        assert varactor_dc.average(time, values, *window) == pytest.approx(1e-8, abs=2e-10)
 
 
 def test_deck_rewrites_only_the_settings():

@@ -2,7 +2,7 @@
 
 The varactor gates (GP and GN) are coupled to the tank through 8.1 pF of MIM and biased from VB through 0.5 Mohm, so their mean can only settle on VB. In the 2.5 us long run (doc/longrun.md, tt, extracted core) they climbed 3 to 11 mV above VB instead, and the frequency followed them down. Such a climb needs a DC current through the varactor (an nfet_01v8 MOS capacitor, W = 540 um, L = 0.5 um, nf = 270, source and drain on VTUNE, body on VSS), which no MOS capacitor carries.
 
-The current comes from ngspice's numerics. At the default reltol of 1e-3 every time step leaves a small charge error on the nonlinear capacitances, whose sign depends on the waveform, not on chance, so it adds up to a DC current. It grows as the step shrinks (with 1 ps it is larger than with 5 ps) and falls with reltol alone. vntol, abstol and chgtol change nothing at the default reltol. At reltol = 1e-7 less than 0.2 nA is left at the gate for any step, which is the resolution of the bench. The model itself gives the gate no DC path, so none flows in the real IP either.
+The current comes from ngspice's numerics. At the default reltol of 1e-3 Newton's iteration stops at each time step with a small error in the charge of the varactor's nonlinear capacitances. That error does not average out over a cycle, so it acts as a DC current of up to 2 uA in a single-varactor bench, with a sign and size that follow the step. It is mostly larger with a finer step and falls with reltol alone. vntol, abstol and chgtol change nothing down to reltol = 1e-5. At reltol = 1e-7 at most 0.2 nA is left at the gate (5 ps and 1 ps steps), close to the bench's resolution of 0.1 nA. The model itself gives the gate no DC path, so none flows in the real IP either.
 
 ## What the model can carry
 
@@ -19,9 +19,9 @@ This leakage is real, and the real IP carries it too (both varactors together lo
 
 `benches/varactor_dc.sp` holds the core's varactor XMVP and its four coupling MIMs. The tank side is driven by a 3.125 GHz sine of 0.45 V peak on 1.8 V, VTUNE is 0.9 V through 1 kohm and the gate is held at 1.24 V through 5 kohm, so that its mean settles in about 50 ns. `make varactor_dc` runs it once for each method, step and tolerance set (`cuyra/varactor_dc.py`) and writes the table to `build/varactor_dc/table.md`. It takes about 3 minutes on two cores.
 
-Each run lasts 1500 drive cycles. The currents are averaged over cycles 1200 to 1500, and the gate current also over cycles 900 to 1200. The two gate readings agree within 2 nA in every run, so the windows are in steady state. The averaging is done in Python and not with `meas avg`, because `meas avg` starts at the first time point after `from=`. Here that point was 1.4 ps late, and with a few mA of AC current in the capacitor branches it read 30 nA through three linear capacitors in series. The top deck's own `meas avg` lines average node voltages from a zero crossing, where this matters much less.
+Each run lasts 1500 drive cycles. The currents are averaged over cycles 1200 to 1500, and the gate current also over cycles 900 to 1200. The two gate readings agree within 1 nA in every run but one (trap at 2 ps with default options, 4.6 nA of 1946 nA), so the windows are in steady state. The averaging is done in Python and not with `meas avg`, because `meas avg` starts at the first time point after `from=`. In a scratch deck of ideal capacitors alone that point was 1.4 ps late, and with a few mA of AC current in them `meas avg` read 31 nA of DC through three capacitors in series. The top deck's own `meas avg` lines average node voltages from a zero crossing, where this matters much less.
 
-The currents are given in nA. Gate is the current from the gate through 5 kohm into the bias, so a positive value lifts the gate above it, and the next column is what that current would do through 0.5 Mohm. VTUNE is the current that the VTUNE source supplies, and body is the current from the body into VSS. The drive column is the DC current through the MIMs. It reads zero in every trap run, so the MIMs themselves are not the cause. All runs are at tt and 27 C unless marked.
+The currents are given in nA. Gate is the current from the gate through 5 kohm into the bias, so a positive value lifts the gate above it, and the next column is what that current would do through 0.5 Mohm. VTUNE is the current that the VTUNE source supplies, and body is the current from the body into VSS. Gate and VTUNE are read through resistors. Body and the current of the drive source (in the full table) are read through capacitors, and the trapezoidal average matches only trap's own rule there. The drive's current, which can only pass the MIMs, is below 1 nA in every trap run, so the MIMs are not the cause. Gear with reltol = 1e-6 reads 58 nA there and in the body, an artefact of its varying steps, while its gate reading agrees with trap. All runs are at tt and 27 C unless marked.
 
 | Method | Step | Options | Gate | On 0.5 Mohm | VTUNE | Body |
 |---|---|---|---|---|---|---|
@@ -59,41 +59,53 @@ The first single-device table of this note, averaged over 300 to 400 ns (312.5 c
 
 ## Method and tolerances for the benches that read the gates
 
-Every bench whose reading depends on the gates' DC (the top bench's runs, the cover bench's frequency runs and the long run) should keep trap and its present step and run with reltol = 1e-6. A finer step makes the error larger at any reltol, gear is no better than trap at the same step, and gear's damping would lower the tank's swing. The tight set with vntol = 1e-9 and abstol = 1e-15 stopped the top bench at 50 fs ("Timestep too small", node en), so only reltol is changed.
+Every bench whose reading depends on the gates' DC (the top bench's runs, the cover bench's frequency runs and the long run) should keep trap and its present step and run with reltol = 1e-6. A finer step does not help, because at any reltol the error is mostly larger with a finer step. Gear is not clearly better than trap at the same step (-192 against -59 nA at 5 ps with default options, +22 against +30 nA with reltol = 1e-5), and its damping would lower the tank's swing. The tight set with vntol = 1e-9 and abstol = 1e-15 stopped the top bench at 50 fs ("Timestep too small", node en), so only reltol is changed.
 
 The option line, in `benches/top.sp` after the includes:
 
 ```
-* The varactors' charge error otherwise puts tens of nA of DC through the gates (doc/notes/longrun-gates-above-vb.md).
+* At the default reltol the varactors' charge error puts tens of nA of DC on the gates.
 .options reltol=1e-6
 ```
 
-and in `cuyra/cover.py`, in `deck_text` after the `.include` lines:
+and in `cuyra/cover.py`, in `deck_text`, as the first entries of the list that follows the `.include` lines:
 
 ```
+        "",
+        "* At the default reltol the varactors' charge error puts tens of nA of DC on the gates.",
         ".options reltol=1e-6",
 ```
 
 The long run picks both up, because it reruns the deck that signoff writes from `benches/top.sp` and runs the cover point through `cuyra/cover.py`.
 
-The cost was measured on the top bench at tt in the low band, one run each, with `signoff sim signoff/vco.toml top --corner tt --samples 0 -j 1 --at band=0 --out build/dev/top_base` for today's options and with a scratch copy of the configuration and of `benches/top.sp` carrying the option line (`signoff sim build/scratch/vco_r6only.toml top --corner tt --samples 0 -j 1 --at band=0 --out build/dev/top_r6only`, and so on).
+The cost was measured on the top bench at tt in the low band, one run each, with `signoff sim signoff/vco.toml top --corner tt --samples 0 -j 1 --at band=0 --out build/dev/top_base` for today's options and with scratch copies for the other rows. Each scratch copy of signoff/vco.toml points its top bench at a copy of `benches/top.sp` with the option line after the includes (for reltol = 1e-6, `signoff sim build/scratch/vco_r6only.toml top --corner tt --samples 0 -j 1 --at band=0 --out build/dev/top_r6only`).
 
 | Options | fsettled_mhz | fready_err_pct | Time points in the settled run | CPU | Wall |
 |---|---|---|---|---|---|
 | defaults | 2560.706 | 0.282 | 14146 | 237 s | 3 min 58 s |
 | reltol = 1e-5 | 2561.002 | 0.283 | 18081 | 401 s | 6 min 42 s |
 | reltol = 1e-6 | 2561.444 | 0.283 | 38014 | 787 s | 13 min 21 s |
-| reltol = 1e-7 | R7_FSETTLED | R7_FREADY | R7_POINTS | R7_CPU | R7_WALL |
+| reltol = 1e-7 | 2561.598 | 0.283 | 84488 | 1703 s | 28 min 32 s |
 
-A top run costs 3.3 times as much with reltol = 1e-6. The error of the wake-up reading (row wake_frequency) does not move, so that open row is not a numerical effect. The settled frequency moves up by 0.74 MHz (0.029%), and nearly all of that is not the gates (their mean moved by 0.2 mV, which is 0.1 MHz). ngspice's step control also reads reltol, so the settled run takes 1.8 ps steps on average instead of 5 ps. Trap lowers the frequency of an LC tank by about (w h)^2 / 12, which is 0.054% at 5 ps and 2.56 GHz and 0.007% at 1.8 ps. Runs whose frequencies are compared must therefore share their options and their step. The cover bench's 4 ps step against the top bench's 5 ps accounts for most of the 0.022% between the cover point and the settled run in doc/longrun.md.
+A top run costs 3.3 times as much with reltol = 1e-6. The error of the wake-up reading (row wake_frequency) does not move, so that open row is not a numerical effect. The settled frequency rises with each tighter reltol, by 0.30, 0.44 and 0.15 MHz, and most of that is the step and not the gates (their mean moved by 0.2 mV, which is 0.1 MHz). ngspice's step control also reads reltol, so the settled run takes 5, 3.9, 1.8 and 0.8 ps steps on average. Trap lowers the frequency of an LC tank by about (w h)^2 / 12, which is 0.054% at 5 ps and 2.56 GHz, 0.007% at 1.8 ps and 0.0015% at 0.8 ps. The last step of the table (0.15 MHz) is exactly what this predicts, and the settled frequency converges near 2561.63 MHz, 0.036% above today's reading and 0.007% above the reading with reltol = 1e-6. Runs whose frequencies are compared must therefore share their options and their step. The cover bench's 4 ps step against the top bench's 5 ps accounts for most of the 0.022% between the cover point and the settled run in doc/longrun.md.
 
 ## The long run with reltol = 1e-6
 
-LONG_R6
+The same check was made on the whole VCO. Both top decks above (today's options and reltol = 1e-6, tt, low band, extracted core) were run again with ngspice as `make longrun` runs them, with `.param settled_ns=800` appended to a copy of each run.sp (build/dev/long_base and build/dev/long_r6). The profile below is `cuyra.top_post.profile` over 250 ns windows, with the gates' and VB's means over whole cycles.
+
+| Window start | Default: frequency | GP, VB | reltol = 1e-6: frequency | GP, VB |
+|---|---|---|---|---|
+| 50 ns | 2560.600 MHz | 1236.74, 1238.48 mV | 2561.433 MHz | 1236.20, 1238.46 mV |
+| 300 ns | 2560.390 MHz | 1237.58, 1238.20 mV | 2561.410 MHz | 1236.31, 1238.09 mV |
+| 550 ns | 2560.194 MHz | 1238.36, 1238.05 mV | 2561.391 MHz | 1236.40, 1237.80 mV |
+
+With the default options the gates climb 0.8 mV in each window and cross VB, which takes about 25 nA into each gate, and the frequency falls 0.2 MHz in each window. With reltol = 1e-6 the gates rise 0.1 mV in each window, which is what the gate network's time constant of 4.6 us gives from 2.3 mV below VB, and the frequency falls 0.02 MHz. GN follows GP within 0.1 mV in both runs. The default run took 17 min and the one with reltol = 1e-6 took 61 min (one core each).
+
+Both runs start with VB 2.5 mV above the bias that the offset pass aimed the gates at. VB reads 1238.76 mV at the start of the settled run, and the top bench's gate_offset_mv (0.19 mV against gp_final = 1236.1 mV) puts it near 1236.3 mV in the offset pass. The settled run's `.ic` lifts the gates by the offset for the initial operating point, and VB follows them through the gate resistors. VB then relaxes through its own filter (about 2.5 us) and takes the gates with it, which is the remaining slow drift. This is a matter of the top deck and not of the numerics. We have not tried holding VB at the offset pass's bias with an `.ic` of its own, which should remove it.
 
 ## Reading the long run
 
-The gates have no DC path but their resistors, so their final mean is VB. A long run shows the final frequency only when the gates' mean over the last window sits on VB. We read the final frequency over the last 200 ns, as now, and accept it only if the gates' mean over the same whole cycles is within 0.5 mV of VB (about 0.2 MHz). A run at the default reltol fails this check, and its final frequency is not the circuit's. The long run and the short readings compared with it must use the same options, because reltol changes the settled frequency by up to 0.03% through the step.
+The following can go in doc/longrun.md. The gates have no DC path but their resistors, so their final mean is VB, and a DC current in the simulation that moves them is ngspice's. The long run and every short reading compared with it are therefore run with reltol = 1e-6 and the same step, because reltol alone moves the settled frequency by up to 0.04% through the step. The final frequency is read over the last 200 ns as now, and it is taken as final only when the gates' mean over the same cycles is within 0.5 mV of VB and VB has stopped moving. At tt in the low band the frequency moves by about -0.25 MHz for each mV on the gates (from the profile above), so 0.5 mV is 0.005%. At reltol = 1e-6 a 2.5 us band takes about 2.8 hours on one core (3.8 s of CPU for each simulated ns), against 35 minutes today.
 
 ## High band at 3125 MHz
 
