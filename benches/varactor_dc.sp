@@ -1,4 +1,6 @@
 Varactor DC: one core varactor and its coupling MIMs under the tank's swing
+* The kit's combined library is found through sourcepath, which cuyra/varactor_dc.py
+* points at $PDK_ROOT/sky130A/libs.tech/combined.
 .lib sky130.lib.spice tt
 
 * integration settings, rewritten for each run by cuyra/varactor_dc.py
