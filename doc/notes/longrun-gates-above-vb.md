@@ -89,6 +89,15 @@ The cost was measured on the top bench at tt in the low band, one run each, with
 
 A top run costs 3.3 times as much with reltol = 1e-6. The error of the wake-up reading (row wake_frequency) does not move, so that open row is not a numerical effect. The settled frequency rises with each tighter reltol, by 0.30, 0.44 and 0.15 MHz, and most of that is the step and not the gates (their mean moved by 0.2 mV, which is 0.1 MHz). ngspice's step control also reads reltol, so the settled run takes 5, 3.9, 1.8 and 0.8 ps steps on average. Trap lowers the frequency of an LC tank by about (w h)^2 / 12, which is 0.054% at 5 ps and 2.56 GHz, 0.007% at 1.8 ps and 0.0015% at 0.8 ps. The last step of the table (0.15 MHz) is exactly what this predicts, and the settled frequency converges near 2561.63 MHz, 0.036% above today's reading and 0.007% above the reading with reltol = 1e-6. Runs whose frequencies are compared must therefore share their options and their step. The cover bench's 4 ps step against the top bench's 5 ps accounts for most of the 0.022% between the cover point and the settled run in doc/longrun.md.
 
+The cover bench's point mode (code 1, mid tuning, both bands) costs the same factor. It was run with `signoff sim signoff/vco.toml cover --corner tt --samples 0 -j 1 --at cover_point=1 --out build/dev/cover_base` and with a scratch configuration whose cover command runs a copy of `cuyra/cover.py` carrying the option line (build/dev/cover_r6).
+
+| Options | Low band | High band | CPU, both bands |
+|---|---|---|---|
+| defaults | 2561.104 MHz | 3179.234 MHz | 84 s |
+| reltol = 1e-6 | 2561.512 MHz | 3180.124 MHz | 275 s |
+
+With reltol = 1e-6 the cover point and the top bench's settled run (2561.444 MHz) agree within 0.003% in the low band, against 0.016% with today's options.
+
 ## The long run with reltol = 1e-6
 
 The same check was made on the whole VCO. Both top decks above (today's options and reltol = 1e-6, tt, low band, extracted core) were run again with ngspice as `make longrun` runs them, with `.param settled_ns=800` appended to a copy of each run.sp (build/dev/long_base and build/dev/long_r6). The profile below is `cuyra.top_post.profile` over 250 ns windows, with the gates' and VB's means over whole cycles.
