@@ -618,7 +618,7 @@ def draw(lib):
     hbus(cell, ref_end[0] - 0.2, 87.2, TBUS["REF"])
 
     # REF out to the top edge for the switch idle level (core_levels)
-    x_ref = 96.0
+    x_ref = 98.2
     hbus(cell, 87.2, x_ref + 0.2, TBUS["REF"])
     riser(cell, x_ref, [TBUS["REF"]], top=TOP)
 
