@@ -28,7 +28,8 @@ WINDOW = (8e-9, 14e-9)
 
 CORE_NETS = ("TANKP", "TANKN", "S")
 CORE_PORTS = {"TANKP": "xdut.tankp", "TANKN": "xdut.tankn", "S": "xdut.s", "T": "xdut.t",
-              "VG": "xdut.vg", "PU": "xdut.pu", "FC": "xdut.fc", "HOLD": "xdut.hold",
+              "VG": "xdut.vg", "VGD": "xdut.vgd", "PU": "xdut.pu", "FC": "xdut.fc",
+              "HOLD": "xdut.hold",
               "BAND": "band", "TRIM0": "trim0", "TRIM1": "trim1", "VTUNE": "vtune",
               "VDDA": "vdda", "VSS": "0"}
 BUFFER_PORTS = {"INP": "xdut.tankp", "INN": "xdut.tankn", "OUTP": "outp", "OUTN": "outn",
