@@ -8,7 +8,9 @@ Top: start-up from EN with the sequencer, then the settled oscillator
 .param seq_done=0
 .param gp_start=0
 .param gn_start=0
+.param startup_ns=150
 .param settled_ns=70
+.csparam startup_stop={startup_ns*1n}
 .csparam settled_stop={settled_ns*1n}
 .csparam fcentre={band ? 3125e6 : 2500e6}
 
@@ -57,10 +59,14 @@ alterparam gn_start=$&gn_pd
 reset
 
 * run 1: start-up
-tran 5p 150n
+tran 5p $&startup_stop
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 let vready = v(ready)
 wrdata startup.txt vdiff vready
+* the long run (make longrun) keeps the gates and VB as well
+if startup_stop > 2e-7
+  wrdata wake_gates.txt v(xdut.xcore.xbank_gp) v(xdut.xcore.xbank_gn) v(xdut.xcore.xbank_vb)
+end
 meas tran itail_release avg @l.xdut.xlt.l1[i] from=110n to=150n
 
 * gates at the enabled operating point
@@ -97,10 +103,6 @@ meas tran ready_settled_v min v(ready)
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 let voutd = v(outp) - v(outn)
 wrdata settled.txt vdiff voutd
-* the long run (make longrun) keeps the gates and VB as well
-if settled_stop > 1e-7
-  wrdata gates.txt v(xdut.xcore.xbank_gp) v(xdut.xcore.xbank_gn) v(xdut.xcore.xbank_vb)
-end
 meas tran itail_final avg @l.xdut.xlt.l1[i] from=40n to=70n
 meas tran vppd pp voutd from=50n to=70n
 let vppd_mv = vppd*1000

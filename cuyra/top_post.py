@@ -7,17 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-from cuyra import cover
 from cuyra.measure import (MeasurementError, cycle_mean, envelope, frequency, read_wrdata,
                            rising_crossings, ripple_pct, settle_time)
 
 STARTUP = "startup.txt"
 SETTLED = "settled.txt"
-GATES = "gates.txt"
 EN_NS = 10.0
 
-# The settled run starts from a kick as well, so only 35 to 70 ns counts. The window is fixed
-# so that the long run (settled_ns = 2500) reads the same cycles.
+# The settled run starts from a kick as well, so only 35 to 70 ns counts.
 SETTLED_WINDOW = (35e-9, 70e-9)
 
 
@@ -85,27 +82,28 @@ def figures(folder, en_ns, vddd):
     }
 
 
-# long run (make longrun): the short readings must sit this close to its end
-LONG_LIMIT_PCT = 0.05
+# long run (make longrun): run 1 from EN to 2.5 us
+WAKE_LIMIT_PCT = 0.2
+SETTLED_LIMIT_PCT = 0.05
+GATE_LIMIT = 0.5e-3
 LONG_STOP = 2.4e-6
 FINAL_SPAN = 200e-9
 PROFILE_STEP = 250e-9
+WAKE_GATES = "wake_gates.txt"
 
 
-def final_frequency(data):
-    time = data["time"]
+def final_window(time):
     if time[-1] < LONG_STOP:
         raise MeasurementError(f"long run stops at {time[-1]:.3g} s, before {LONG_STOP:.3g} s")
-    return frequency(time, data["vdiff"], time[-1] - FINAL_SPAN, time[-1])
+    return time[-1] - FINAL_SPAN, time[-1]
 
 
-def profile(data, gates, step=PROFILE_STEP):
-    """Frequency and the gates' and VB's means over consecutive windows from 50 ns."""
+def profile(data, gates, start, step=PROFILE_STEP):
+    """Frequency and the gates' and VB's means over consecutive windows from start."""
     time, vdiff = data["time"], data["vdiff"]
     if gates["time"].shape != time.shape or not (gates["time"] == time).all():
         raise MeasurementError("gate and tank files have different time points")
     rows = []
-    start = 50e-9
     while start + step <= time[-1] * (1 + 1e-9):
         stop = start + step
         row = {"start_ns": start * 1e9, "mhz": frequency(time, vdiff, start, stop) / 1e6}
@@ -118,20 +116,67 @@ def profile(data, gates, step=PROFILE_STEP):
     return rows
 
 
-def long_figures(folder, cover_file):
-    data = read_wrdata(Path(folder) / SETTLED, ["vdiff", "voutd"])
-    gates = read_wrdata(Path(folder) / GATES, ["gp", "gn", "vb"])
-    final = final_frequency(data)
-    settled = settled_frequency(data)
-    point = cover.measure_run(cover_file)
+def long_figures(folder, en_time, vddd):
+    """Run 1 to 2.5 us: its final frequency, the frequency from READY on and the settled run."""
+    folder = Path(folder)
+    startup = read_wrdata(folder / STARTUP, ["vdiff", "vready"])
+    gates = read_wrdata(folder / WAKE_GATES, ["gp", "gn", "vb"])
+    settled = read_wrdata(folder / SETTLED, ["vdiff", "voutd"])
+    time, vdiff = startup["time"], startup["vdiff"]
+
+    start, stop = final_window(time)
+    final = frequency(time, vdiff, start, stop)
+    offsets = [cycle_mean(time, gates[name] - gates["vb"], vdiff, start, stop)
+               for name in ("gp", "gn")]
+    if max(abs(offset) for offset in offsets) > GATE_LIMIT:
+        raise MeasurementError(f"gates {offsets[0] * 1e3:+.2f} and {offsets[1] * 1e3:+.2f} mV "
+                               f"off VB at the end, so the run has no final frequency")
+
+    ready = ready_time(time, startup["vready"], en_time, vddd / 2)
+    rows = profile(startup, gates, ready)
+    worst = max((row["mhz"] * 1e6 for row in rows), key=lambda mhz: abs(mhz - final))
+    reading = settled_frequency(settled)
     figures = {
         "final_mhz": final / 1e6,
-        "settled_mhz": settled / 1e6,
-        "settled_err_pct": 100 * (settled - final) / final,
-        "cover_mhz": point / 1e6,
-        "cover_err_pct": 100 * (point - final) / final,
+        "ready_ns": (ready - en_time) * 1e9,
+        "wake_err_pct": 100 * (worst - final) / final,
+        "settled_mhz": reading / 1e6,
+        "settled_err_pct": 100 * (reading - final) / final,
     }
-    return figures, profile(data, gates)
+    return figures, rows
+
+
+def deck_vddd(folder):
+    """VDDD of a signoff run, from the .param line of its deck."""
+    for line in (Path(folder) / "run.sp").read_text().splitlines():
+        if line.startswith(".param vddd="):
+            return float(line.split("=", 1)[1])
+    raise MeasurementError(f"{folder}: no .param vddd in run.sp")
+
+
+def long_report(top_folder, runs, en_ns=EN_NS):
+    """Prints each run's long-run figures; 1 if any is missing or beyond its limit."""
+    failed = False
+    for name in runs:
+        try:
+            run = single(Path(top_folder) / "spec" / "top", [name, f"{name}[._]*"])
+            figures, rows = long_figures(run, en_ns * 1e-9, deck_vddd(run))
+        except (MeasurementError, OSError) as error:
+            print(f"top_post: {name}: {error}", file=sys.stderr)
+            failed = True
+            continue
+
+        for key, value in figures.items():
+            print(f"{name} {key} = {value:.4f}")
+        for row in rows:
+            print(f"{name} from {row['start_ns']:6.0f} ns: {row['mhz']:9.3f} MHz, "
+                  f"gp {row['gp_mv']:8.2f} mV, gn {row['gn_mv']:8.2f} mV, vb {row['vb_mv']:8.2f} mV")
+        for key, limit in (("wake_err_pct", WAKE_LIMIT_PCT), ("settled_err_pct", SETTLED_LIMIT_PCT)):
+            if abs(figures[key]) > limit:
+                print(f"top_post: {name}: {key} = {figures[key]:+.4f}, beyond {limit}%",
+                      file=sys.stderr)
+                failed = True
+    return 1 if failed else 0
 
 
 def single(folder, patterns):
@@ -141,47 +186,16 @@ def single(folder, patterns):
     return matches[0]
 
 
-def long_report(top_folder, cover_folder, corner):
-    """Prints both bands' long-run figures; 1 if any is missing or beyond the limit."""
-    failed = False
-    for band in (0, 1):
-        try:
-            runs = [f"{corner}_band_{band}", f"{corner}_band_{band}[._]*"]
-            point_file = f"cover_{cover.run_name(1, cover.MID)}.txt"
-            run = single(Path(top_folder) / "spec" / "top", runs)
-            point = single(Path(cover_folder) / "spec" / "cover",
-                           [f"{name}/{point_file}" for name in runs])
-            figures, rows = long_figures(run, point)
-        except (MeasurementError, OSError) as error:
-            print(f"top_post: band {band}: {error}", file=sys.stderr)
-            failed = True
-            continue
-
-        for name, value in figures.items():
-            print(f"band {band} {name} = {value:.4f}")
-        for row in rows:
-            print(f"band {band} from {row['start_ns']:6.0f} ns: {row['mhz']:9.3f} MHz, "
-                  f"gp {row['gp_mv']:8.2f} mV, gn {row['gn_mv']:8.2f} mV, vb {row['vb_mv']:8.2f} mV")
-        for name in ("settled_err_pct", "cover_err_pct"):
-            if abs(figures[name]) > LONG_LIMIT_PCT:
-                print(f"top_post: band {band}: {name} = {figures[name]:+.4f}, beyond "
-                      f"{LONG_LIMIT_PCT}%", file=sys.stderr)
-                failed = True
-    return 1 if failed else 0
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--en-ns", type=float, default=EN_NS, help="time at which EN rises in run 1")
-    parser.add_argument("--long", type=Path, help="signoff output of the long top run")
-    parser.add_argument("--cover-point", type=Path, help="signoff output of its cover point")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--long", type=Path, help="signoff output of the long top runs")
+    parser.add_argument("--runs", default="tt_band_0,tt_band_1,ss_cold_band_1",
+                        help="long runs to read, by corner and band")
     options = parser.parse_args(argv)
 
-    if options.long or options.cover_point:
-        if not (options.long and options.cover_point):
-            parser.error("--long and --cover-point go together")
-        return long_report(options.long, options.cover_point, options.corner)
+    if options.long:
+        return long_report(options.long, options.runs.split(","), options.en_ns)
 
     try:
         folder = os.environ.get("SIGNOFF_DIR")

@@ -375,66 +375,79 @@ def write_wrdata(path, time, columns):
     np.savetxt(path, rows, fmt=" %.10e")
 
 
-def long_case(folder, early_mhz, final_mhz, cover_mhz, stop=2.5e-6, gates=True):
-    """Both bands' long runs at early_mhz until 1 us and final_mhz after, and a cover point."""
+def long_case(folder, early_mhz, final_mhz, settled_mhz, stop=2.5e-6, gates=True,
+              gate_offset=0.0, names=("tt_band_0", "tt_band_1_x_1.0", "ss_cold_band_1")):
+    """Long runs of run 1: early_mhz until 1 us and final_mhz after, READY at 75.15 ns."""
     step = 0.1e-9
     t = np.arange(0, round(stop / step) + 1) * step
     f = np.where(t < 1e-6, early_mhz, final_mhz) * 1e6
     vdiff = 0.9 * np.sin(2 * math.pi * np.cumsum(f) * step + 0.3)
-    gp = 1.50 + 0.3 * vdiff + np.where(t < 1e-6, 0.004, 0.0)
-    t_point = np.arange(0, 20e-9 + 2e-12, 4e-12)
+    vready = np.where(t < 75.15e-9, 0.0, 1.8)
+    gp = 1.50 + 0.3 * vdiff + np.where(t < 1e-6, 0.004, gate_offset)
+    t_settled = np.arange(0, 70e-9 + step / 2, step)
+    settled = 0.9 * np.sin(2 * math.pi * settled_mhz * 1e6 * t_settled)
 
-    for band in (0, 1):
-        # signoff names a run's folder with its extra parameters, if any
-        run = folder / "top" / "spec" / "top" / ("tt_band_0" if band == 0 else "tt_band_1_x_1.0")
-        point = folder / "cover" / "spec" / "cover" / f"tt_band_{band}_cover_point_1.0"
+    for name in names:
+        run = folder / "spec" / "top" / name
         run.mkdir(parents=True)
-        point.mkdir(parents=True)
-        write_wrdata(run / "settled.txt", t, [vdiff, 0.5 * vdiff])
+        (run / "run.sp").write_text("* run at tt\n.param vdd=1.8\n.param vddd=1.8\n.end\n")
+        write_wrdata(run / "startup.txt", t, [vdiff, vready])
+        write_wrdata(run / "settled.txt", t_settled, [settled, 0.5 * settled])
         if gates:
-            write_wrdata(run / "gates.txt", t, [gp, 3.0 - gp, np.full_like(t, 1.495)])
-        write_wrdata(point / "cover_c1_mid.txt", t_point,
-                     [0.9 * np.sin(2 * math.pi * cover_mhz * 1e6 * t_point)])
+            write_wrdata(run / "wake_gates.txt", t, [gp, 3.0 - gp, np.full_like(t, 1.5)])
     return folder
 
 
+RUNS = ["tt_band_0", "tt_band_1", "ss_cold_band_1"]
+
+
 def test_long_figures_known_answers(tmp_path):
-    folder = long_case(tmp_path, 501.0, 500.0, 500.1)
-    figures, rows = top_post.long_figures(
-        folder / "top/spec/top/tt_band_0",
-        folder / "cover/spec/cover/tt_band_0_cover_point_1.0/cover_c1_mid.txt")
+    folder = long_case(tmp_path, 501.0, 500.0, 500.2)
+    figures, rows = top_post.long_figures(folder / "spec/top/tt_band_0", 0.15e-9, 1.8)
     assert figures["final_mhz"] == pytest.approx(500.0, abs=0.01)
-    assert figures["settled_mhz"] == pytest.approx(501.0, abs=0.01)
-    assert figures["settled_err_pct"] == pytest.approx(0.2, abs=2e-3)
-    assert figures["cover_err_pct"] == pytest.approx(0.02, abs=2e-3)
-    assert [row["start_ns"] for row in rows[:2]] == pytest.approx([50, 300])
+    assert figures["ready_ns"] == pytest.approx(75.0, abs=0.2)
+    assert figures["wake_err_pct"] == pytest.approx(0.2, abs=2e-3)
+    assert figures["settled_mhz"] == pytest.approx(500.2, abs=0.01)
+    assert figures["settled_err_pct"] == pytest.approx(0.04, abs=2e-3)
+    assert rows[0]["start_ns"] == pytest.approx(75.15, abs=0.2)
     assert rows[0]["gp_mv"] == pytest.approx(1504.0, abs=0.01)
     assert rows[0]["gn_mv"] == pytest.approx(1496.0, abs=0.01)
     assert rows[-1]["gp_mv"] == pytest.approx(1500.0, abs=0.01)
-    assert rows[-1]["vb_mv"] == pytest.approx(1495.0, abs=0.01)
+    assert rows[-1]["vb_mv"] == pytest.approx(1500.0, abs=0.01)
 
 
-@pytest.mark.parametrize("early, cover, result", [
-    (500.2, 500.1, 0),
-    (501.0, 500.1, 1),
-    (499.0, 500.1, 1),
-    (500.2, 499.6, 1),
+def test_long_figures_take_the_worst_window_of_either_sign(tmp_path):
+    for early, sign in ((499.0, -1), (501.0, 1)):
+        folder = long_case(tmp_path / str(early), early, 500.0, 500.0)
+        figures, _ = top_post.long_figures(folder / "spec/top/tt_band_0", 0.15e-9, 1.8)
+        assert figures["wake_err_pct"] == pytest.approx(sign * 0.2, abs=2e-3)
+
+
+@pytest.mark.parametrize("early, settled, result", [
+    (500.9, 500.2, 0),
+    (501.1, 500.2, 1),
+    (498.9, 500.2, 1),
+    (500.9, 500.3, 1),
+    (500.9, 499.7, 1),
 ])
-def test_long_report_holds_both_readings_to_the_limit(tmp_path, capsys, early, cover, result):
-    folder = long_case(tmp_path, early, 500.0, cover)
-    assert top_post.long_report(folder / "top", folder / "cover", "tt") == result
+def test_long_report_holds_both_readings_to_their_limits(tmp_path, capsys, early, settled, result):
+    folder = long_case(tmp_path, early, 500.0, settled)
+    assert top_post.long_report(folder, RUNS) == result
     lines = capsys.readouterr().out.splitlines()
-    assert "band 1 final_mhz = 500.0000" in lines
-    assert sum(line.startswith("band 0 from ") for line in lines) == 9
+    assert "ss_cold_band_1 final_mhz = 500.0000" in lines
+    assert sum(line.startswith("tt_band_0 from ") for line in lines) == 9
 
 
-@pytest.mark.parametrize("change", ["short", "no_gates", "no_cover"])
+@pytest.mark.parametrize("change", ["short", "no_gates", "gates_off_vb", "no_vddd", "missing_run"])
 def test_long_report_fails_on_bad_run(tmp_path, capsys, change):
     folder = long_case(tmp_path, 500.2, 500.0, 500.1, stop=2.0e-6 if change == "short" else 2.5e-6,
-                       gates=change != "no_gates")
-    if change == "no_cover":
-        (folder / "cover/spec/cover/tt_band_1_cover_point_1.0/cover_c1_mid.txt").unlink()
-    assert top_post.long_report(folder / "top", folder / "cover", "tt") == 1
+                       gates=change != "no_gates",
+                       gate_offset=1e-3 if change == "gates_off_vb" else 0.0,
+                       names=("tt_band_0", "tt_band_1") if change == "missing_run" else
+                       ("tt_band_0", "tt_band_1_x_1.0", "ss_cold_band_1"))
+    if change == "no_vddd":
+        (folder / "spec/top/ss_cold_band_1/run.sp").write_text("* run\n.end\n")
+    assert top_post.long_report(folder, RUNS) == 1
     captured = capsys.readouterr()
-    assert "band 1 final_mhz" not in captured.out
-    assert "top_post: band 1:" in captured.err
+    assert "ss_cold_band_1 final_mhz" not in captured.out
+    assert "top_post: ss_cold_band_1:" in captured.err

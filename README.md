@@ -18,12 +18,12 @@ A dual-band NMOS LC VCO on SKY130 for the serializer clock of a burst-mode optic
    |  vco_tail: mirror, PD switch,|     | ind_tail 0.5 nH, Q = 8, resonant with C_S at 2 f0
    |  C_big at T                  |--T--+
    +--------------+---------------+
-                  | VG, PU, FC, HOLD
+                  | VG, VGD, PU, FC, HOLD
    vco_bias: IREF diode, R_F C_F gate filter, fast-charge replica, HOLD bypass of R_F
    vco_seq (SystemVerilog, kit cells): REFCLK, EN --> PU, FC, HOLD, READY
 ```
 
-The varactor gates are AC coupled to the tank and biased from a reference referred to VSS (two diode-connected nfet_01v8 fed by a copy of IREF, 1.24 V at tt) through 0.5 Mohm each, so slow supply changes do not move the frequency and the gate network adds little noise. An off band or trim switch, and C_S's band switch, idles with its channel on VIDLE, a source follower of that reference (about 0.6 V), and every switch driver runs on SVDD, 50 to 70 mV under VDDA, so the tank swing keeps each switch's oxide within 1.98 V in both states (doc/notes/switch-oxide.md). Waking up takes three phases. While FC is high (3 REFCLK cycles after EN), the fast-charge replica drives VG, and a unity-gain wake-up buffer copies the reference onto the filter node VB and onto both gates. While HOLD is high (from FC's fall to READY, 7 more cycles), the IREF diode finishes VG past R_F and the gates are held on VB through about 1.6 kohm. When READY rises every node that sets the frequency or the swing is at its running value and left to its own filter.
+The varactor gates are AC coupled to the tank and biased from a reference referred to VSS (two diode-connected nfet_01v8 fed by a copy of IREF, 1.24 V at tt) through 0.5 Mohm each, so slow supply changes do not move the frequency and the gate network adds little noise. An off band or trim switch, and C_S's band switch, idles with its channel on VIDLE, a source follower of that reference (about 0.6 V), and every switch driver runs on SVDD, 50 to 70 mV under VDDA, so the tank swing keeps each switch's oxide within 1.98 V in both states (doc/notes/switch-oxide.md). Waking up takes three phases. The reference's current and the wake-up buffer's tail are mirrored from VGD, the IREF diode's own gate ahead of the bias filter, which is up a few nanoseconds after EN, so the reference does not wait for VG. While FC is high (3 REFCLK cycles after EN), the fast-charge replica drives VG, a unity-gain wake-up buffer drives the filter node VB and both gates, and a booster runs four more units of current into four more units of the reference's diodes, so REF keeps its level but is four times stiffer. While HOLD is high (from FC's fall to READY, 7 more cycles), the IREF diode finishes VG past R_F, VB is tied to the boosted reference past its filter, and the gates are held on VB through about 1.6 kohm. The buffer's output sits close to VDDA, so it is off by up to about 40 mV at the slow and fast corners, and the tie to REF takes that off VB before READY. When READY rises the nodes that set the frequency and the swing are left to their own filters.
 
 ## Getting started
 
@@ -45,16 +45,14 @@ Both commands set up what they need (a Python environment in `build/venv` from `
 | VSS | supply | 0 V | ground and substrate |
 | EN | in | CMOS | 1 runs, 0 powers down; asynchronous to REFCLK |
 | REFCLK | in | CMOS | 156.25 MHz, keeps running in power-down |
-| IREF | in | about 1.0 V at tt | 100 uA sourced into the pin; open in power-down |
+| IREF | in | about 0.95 V at tt, up to 1.05 V at ss_cold | 100 uA sourced into the pin, from a source with that much compliance; open in power-down |
 | BAND | in | CMOS | 0 selects 2.40 to 2.60 GHz, 1 selects 3.00 to 3.25 GHz |
 | TRIM1, TRIM0 | in | CMOS | binary code n adds n trim units (code 1 is nominal) |
 | VTUNE | in | 0.2 V to VDDA - 0.2 V | varactor control |
 | OUTP, OUTN | out | CML | differential clock into a CML divider's clock pair |
-| READY | out | CMOS | 1 once the swing has settled |
+| READY | out | CMOS | 1 from 10 REFCLK cycles after the synchronised EN (70 to 77 ns), what it means is measured below |
 
 EN must be held low for at least 1 ns after VDDD is valid. The sequencer's flip-flops are reset only while EN is low, and a part powered up with EN already high can raise READY before the bias has settled.
-
-The IREF pin sits at the gate voltage of the mirror unit (one nfet_01v8 of W = 4 um, L = 0.5 um at 100 uA), about 0.95 V at tt and up to 1.05 V at ss_cold, not the 0.7 V first planned. The source feeding it needs that much compliance.
 
 ## Results
 
