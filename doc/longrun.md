@@ -1,8 +1,6 @@
 # Long run
 
-The varactor gates (GP and GN) are coupled to the tank through 8.1 pF of MIM and biased from VB through large resistors (53 kohm in the first circuit, 0.5 Mohm now). When the swing builds up, the varactor's nonlinear charge moves the gates' mean by about 13 mV, and that offset then relaxes through the gate network's time constant of about 530 ns. A short run that starts with the gates on VB therefore reads a frequency that is still drifting.
-
-The top bench's settled run and every cover run start with an offset pass. It measures the gates' mean over whole cycles once the swing is full and subtracts that offset from VB at t = 0. The following run starts its gates there, so that their mean sits on VB while oscillating. The long run checks that these short readings are the final frequency to within 0.05%.
+The varactor gates (GP and GN) are coupled to the tank through 8.1 pF of MIM and biased from VB through 0.5 Mohm each. With about 10 pF on each gate that gives the gate network a time constant of about 5 us in the drawn core (4.6 us at tt). Any error left on the gates at READY, and any offset that the swing puts on them as it builds up, decays only with that time constant, so the top bench's 150 ns run 1 cannot show where the frequency ends. The long run runs run 1 itself, from EN, to 2.5 us.
 
 ## How it is run
 
@@ -10,33 +8,20 @@ The top bench's settled run and every cover run start with an offset pass. It me
 make longrun
 ```
 
-This runs the top bench at tt in both bands (code 1, VTUNE = VDDA/2) with the settled run stretched to 2.5 us (`settled_ns = 2500`), then the cover bench's point mode at code 1 and mid tuning (`--at cover_point=1`), then `python3 -m cuyra.top_post --long build/signoff/longrun/top --cover-point build/signoff/longrun/cover`, which prints the figures below and exits with 1 when a reading is more than 0.05% off. Each band's long transient takes about 35 minutes, which is longer than signoff allows a run, so ngspice runs the deck that signoff wrote (see doc/notes/longrun-timeout.md).
+This lets signoff write the top decks at tt and ss_cold, then runs run 1 of three of them again with ngspice, with `startup_ns = 2500` and `.options reltol=1e-6` appended: tt in the low band, tt in the high band and ss_cold in the high band. ngspice runs the decks directly because signoff stops a run after 30 minutes (doc/notes/longrun-timeout.md). Then `python3 -m cuyra.top_post --long build/signoff/longrun/top` prints, for each run, the frequency in 250 ns windows from READY on with the gates' and VB's means over the same whole cycles, and these figures:
 
-| Reading | Window | Step |
+| Figure | What it is | Limit |
 |---|---|---|
-| final frequency | last 200 ns of the 2.5 us settled run | 5 ps |
-| settled run (top bench) | 35 to 70 ns of the same run | 5 ps |
-| cover point | 12 to 20 ns of its own 20 ns run | 4 ps |
+| final_mhz | frequency over the last 200 ns | read only if both gates' means are within 0.5 mV of VB there |
+| wake_err_pct | the window from READY on that is furthest from final_mhz | 0.2% |
+| settled_err_pct | the top bench's settled run (35 to 70 ns of its own run) against final_mhz | 0.05% |
+
+It exits with 1 when a figure is beyond its limit or a run has no final frequency.
+
+The tighter reltol is there because at the default reltol of 1e-3 the varactors' charge error puts tens of nA of DC on the gates, which over microseconds moves them by tens of mV through 0.5 Mohm. At reltol = 1e-6 less than 2 nA is left (doc/notes/longrun-gates-above-vb.md). The gates have no DC path but their resistors, so the final frequency is the one with their mean on VB, and a run whose gates are not there at its end gives none.
 
 ## Results
 
-Run on 2026-12-24 with `make longrun` at tt (1.8 V, 27 C), code 1, VTUNE = 0.9 V, with vco_core extracted from its layout (the present circuit: gates on 0.5 Mohm from the VSS-referred reference). The target took 59 minutes on two cores.
+The target has not been run on the present circuit. At reltol = 1e-6 each run takes about 2.8 hours on one core (measured as 61 minutes for 800 ns at tt in the low band, doc/notes/longrun-gates-above-vb.md), which did not fit in the session that built it. The open item longrun in signoff/pending stays until it has run.
 
-| Band | Final | Settled run | Error | Cover point | Error | Within 0.05% |
-|---|---|---|---|---|---|---|
-| 0 | 2585.499 MHz | 2587.010 MHz | +0.059% | 2587.602 MHz | +0.081% | no |
-| 1 | 3209.173 MHz | 3216.688 MHz | +0.234% | 3218.057 MHz | +0.277% | no |
-
-Both short readings fail in both bands, so the claim that they are final is still not shown. The gates' means over whole cycles, from the same run:
-
-| Window start | Band 0 | GP, GN, VB | Band 1 | GP, GN, VB |
-|---|---|---|---|---|
-| 50 ns | 2586.916 MHz | 1236.6, 1236.7, 1238.8 mV | 3216.238 MHz | 1237.5, 1237.7, 1238.2 mV |
-| 300 ns | 2586.723 MHz | 1237.4, 1237.6, 1238.5 mV | 3215.338 MHz | 1239.7, 1239.6, 1238.1 mV |
-| 800 ns | 2586.368 MHz | 1238.7, 1239.1, 1238.2 mV | 3213.686 MHz | 1243.9, 1242.9, 1238.5 mV |
-| 1300 ns | 2586.048 MHz | 1240.0, 1240.6, 1238.2 mV | 3212.108 MHz | 1247.6, 1246.1, 1239.5 mV |
-| 2050 ns | 2585.618 MHz | 1241.7, 1242.4, 1238.7 mV | 3209.839 MHz | 1252.9, 1250.8, 1241.5 mV |
-
-Each window is 250 ns long. The gates start on their oscillating mean, as intended, and then climb above VB by 3 to 11 mV and keep climbing at 2.5 us, which no time constant of the gate network explains. This is the varactor model's DC gate current under a large swing (doc/notes/longrun-gates-above-vb.md) flowing through the 0.5 Mohm gate resistors, and the frequency follows it down. The run has no final frequency to compare with, so the row longrun stays in signoff/pending.
-
-The first run of this target, on the schematic of the first circuit (gates on 53 kohm from the 0.83 VDDA divider), read the short readings 0.16 to 0.34% above its final frequency. That record is in the history of this file.
+The runs before it read the settled run's gates at the default reltol. On the extracted core before the wake-up repair (tt, code 1, VTUNE = 0.9 V, 2.5 us settled run) the short readings sat 0.06 to 0.08% (low band) and 0.23 to 0.28% (high band) above the frequency at 2.5 us, while the gates climbed 3 to 11 mV above VB. That climb was the charge error above, and those figures are not the circuit's.

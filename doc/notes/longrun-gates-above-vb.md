@@ -59,24 +59,12 @@ The first single-device table of this note, averaged over 300 to 400 ns (312.5 c
 
 ## Method and tolerances for the benches that read the gates
 
-Every bench whose reading depends on the gates' DC (the top bench's runs, the cover bench's frequency runs and the long run) should keep trap and its present step and run with reltol = 1e-6. A finer step does not help, because at any reltol the error is mostly larger with a finer step. Gear is not clearly better than trap at the same step (-192 against -59 nA at 5 ps with default options, +22 against +30 nA with reltol = 1e-5), and its damping would lower the tank's swing. The tight set with vntol = 1e-9 and abstol = 1e-15 stopped the top bench at 50 fs ("Timestep too small", node en), so only reltol is changed.
+Only reltol matters. A finer step does not help, because at any reltol the error is mostly larger with a finer step. Gear is not clearly better than trap at the same step (-192 against -59 nA at 5 ps with default options, +22 against +30 nA with reltol = 1e-5), and its damping would lower the tank's swing. The tight set with vntol = 1e-9 and abstol = 1e-15 stopped the top bench at 50 fs ("Timestep too small", node en).
 
-The option line, in `benches/top.sp` after the includes:
+We chose by how long each bench lets the error act on the gates.
 
-```
-* At the default reltol the varactors' charge error puts tens of nA of DC on the gates.
-.options reltol=1e-6
-```
-
-and in `cuyra/cover.py`, in `deck_text`, as the first entries of the list that follows the `.include` lines:
-
-```
-        "",
-        "* At the default reltol the varactors' charge error puts tens of nA of DC on the gates.",
-        ".options reltol=1e-6",
-```
-
-The long run picks both up, because it reruns the deck that signoff writes from `benches/top.sp` and runs the cover point through `cuyra/cover.py`.
+- The long run (`make longrun`, run 1 to 2.5 us) keeps trap and its 5 ps step and runs with `.options reltol=1e-6`, which mk/longrun.mk appends to the deck that signoff writes. Over microseconds tens of nA through 0.5 Mohm would move the gates by tens of mV, and at reltol = 1e-6 less than 2 nA is left.
+- The top bench (150 ns of run 1 and a 70 ns settled run) and the cover bench (20 ns runs) keep the default options. Over their length the error moves the gates by a fraction of a millivolt, and the measurements below show it. With reltol = 1e-6 the top bench's fready_err_pct at tt read 0.283% against 0.282%, and its settled frequency moved by 0.029%, which the step explains and the gates do not. The cover point moved by 0.016 and 0.028%, against band-cover margins of tens of MHz (over 1% of frequency). A top run costs 3.3 times as much with reltol = 1e-6, which would take CI's 28 top runs from about 110 to about 370 CPU-minutes.
 
 The cost was measured on the top bench at tt in the low band, one run each, with `signoff sim signoff/vco.toml top --corner tt --samples 0 -j 1 --at band=0 --out build/dev/top_base` for today's options and with scratch copies for the other rows. Each scratch copy of signoff/vco.toml points its top bench at a copy of `benches/top.sp` with the option line after the includes (for reltol = 1e-6, `signoff sim build/scratch/vco_r6only.toml top --corner tt --samples 0 -j 1 --at band=0 --out build/dev/top_r6only`).
 
