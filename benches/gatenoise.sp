@@ -18,8 +18,9 @@ VVTUNE vtune_cmd 0 {vdd/2} ac 1
 
 * The sparse solver's default pivoting can lose the gate filter (24 nV/rtHz at
 * ff_hot instead of 3.6), so pivots are taken only above a tenth of the column's
-* largest entry.
-.options pivrel=0.1
+* largest entry, and 1 Tohm from every node gives the reference booster's idle
+* nodes, which only leakage holds, a defined conductance.
+.options pivrel=0.1 rshunt=1e12
 
 .control
 * KLU gives wrong .noise results, so the sparse solver is selected

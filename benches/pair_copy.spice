@@ -7,7 +7,7 @@
 
 VSUPG supg 0 {vdd}
 VID vid 0 0
-XPBIAS iref_g vg_g fc_g fc_g vdd_on supg 0 vco_bias
+XPBIAS iref_g vg_g vgd_g fc_g fc_g vdd_on supg 0 vco_bias
 XPTAIL t_g vg_g vdd_on bandb_g 0 vco_tail
 XPLT s_g t_g ind_tail
 XPAIR dp_g dn_g s_g 0 vco_pair

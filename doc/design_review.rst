@@ -267,3 +267,103 @@ the change, the others are the reviewer's.
        the pair present. That is the reading that the swing agreement was
        tuned against.
      - the rows' descriptions in signoff/vco.toml and signoff/vco_core.toml
+
+Review of the drawn core
+------------------------
+
+The landed design met every specification row on the extracted core. It was
+then read block by block and run with decks of its own around the extracted
+top level, which found findings 15 to 19. The repairs changed the plan, and
+one fresh reviewer, given only the specification and a description of the
+changed circuits, worked cases through them with hand calculations and small
+decks of its own. Its findings are R1 to R5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15: ff_hot, low band, code 0, VTUNE = 0.2 V: the off trim switches'
+       drains reach 2.388 V with their gates at 0 V (band switch 2.311 V and
+       trim 2.321 V in the high band, C_S's switch 2.165 V). Each off channel
+       idled at VDDA and carried the tank swing. The oxide row read only the
+       varactors, the pair and the buffer inputs.
+     - breaks the product (oxide)
+     - Off channels idle on VIDLE, a follower of the varactor reference
+       (about 0.6 V), on channels are pulled to VSS by a small NMOS, and the
+       switch drivers run on SVDD, 45 to 75 mV under VDDA
+       (doc/notes/switch-oxide.md). The wake-up buffer's output is parked at
+       VSS in power-down only, because parked while running it put VDDA plus
+       the ripple on FCB across the precharge switches (1.982 V).
+     - project rows oxide_all (the oxide bench: every MOSFET on the tank, on
+       S and one MIM away, codes 0 and 3, both VTUNE ends, every corner) and
+       oxide_stress (top, now with every switch node)
+   * - 16: 1.2 us wake-up runs, high band: +0.39% at tt and +3.46% at
+       ss_cold after READY, the gates 29 and 160 mV short of their running
+       value and VB then dragged down by them over microseconds.
+     - breaks the burst-mode use
+     - The reference's current and the buffer's tail come from VGD, the IREF
+       diode's gate ahead of the bias filter; a booster makes REF four times
+       stiffer while waking; VB is tied to REF during HOLD; the buffer's tail
+       is doubled (doc/notes/varbias-ss-hot-wake.md, attempts 5 to 8). Met at
+       tt, ss_cold and ff_hot; ss_hot still misses (WAKE_SS_HOT).
+     - project rows wake_frequency and wake_frequency_mismatch, open for
+       ss_hot; make longrun (run 1 to 2.5 us with reltol = 1e-6), not run yet
+   * - 17: pd at ff_hot: 1.350 of 1.602 uA flowed into IREF through the
+       low-threshold PMOS half of the diode's gate switch.
+     - product margin, wrong pin description
+     - Regular-threshold PMOS with its well on the pin (doc/notes/iref-powerdown.md).
+     - project row iref_powerdown (pd, 0.1 uA or less at ff_hot)
+   * - 18: ff_hot: 0.95 V peak differential swing in the low band and about
+       0.1 V across the conducting pair device at the swing's peak, so the
+       model's (2/pi) I_TAIL R_TK reads 13% low there.
+     - the ff_hot phase-noise estimate is optimistic by an amount the model
+       cannot give
+     - Stated in the datasheet beside the ff_hot figures; no change to the
+       circuit in this issue.
+     - top's printed vds_min_v at every corner (VDS_FF)
+   * - 19: the model bench's deck writing and parsing had no known answer:
+       tail noise read at f0, C_TOT = dbdf/(2 pi), one gate for the mean of
+       two, a missing square or G_TK = gnet + gm would all have passed.
+     - the main figure unguarded against a factor slip
+     - Known-answer decks on an ideal stand-in for the VCO, run through the
+       bench's own deck writing, parsing and arithmetic. Each of the slips was
+       applied by hand to a scratch copy and failed at least three tests.
+     - tests/test_model.py (tests/cases/model/)
+   * - R1: the switched-off wake-up buffer leaks into VB after READY and
+       moves it by up to 67 mV at ff_hot.
+     - would break wake_frequency at ff_hot
+     - None needed in this design: VB's path to the buffer is two switches
+       that open when FC falls, and the buffer's output is parked in power-down.
+       The reviewer's deck had kept the buffer on VB.
+     - wake_frequency at ff_hot (WAKE_FF) and powerdown_current
+   * - R2: off switches parked at VIDLE instead of VDDA add junction
+       capacitance, about 15.7 fF differential at ss_hot (about -21 MHz at
+       3.25 GHz, high band, code 0).
+     - band cover margin
+     - None needed: the drawn core's cover margin at ss_hot stays positive.
+     - locked row band_cover (COVER_SS_HOT)
+   * - R3: the regular-threshold PMOS half of the IREF diode's gate switch,
+       with its well at VDDA, never turns on at ss_cold, and the NMOS half is
+       off there too, so the diode closes through about 100 kohm and VGD
+       settles slowly.
+     - erodes the fast-charge budget
+     - The PMOS half is 40 um wide with its well on the pin (2.8 kohm at
+       ss_cold in the reviewer's deck, 6.7 pA of leakage at ff_hot).
+     - project rows tail_settle and tail_settle_mismatch, iref_powerdown
+   * - R4: the wake-up buffer has a fixed offset from its output headroom,
+       -56 mV at ss_cold to +41 mV at ff_hot.
+     - margin only
+     - VB is tied to the boosted reference during HOLD, so the offset is not
+       on VB at READY.
+     - wake_frequency
+   * - R5: the idle resistors of switched-on units keep drawing current from
+       VIDLE into the pull-downs, so the bias draws 0.5 to 0.6 mA at tt
+       against a 0.4 mA budget.
+     - budget only
+     - Accepted: the supply current stays within the specification's 9 mA
+       (SUPPLY_TT).
+     - locked row supply_current

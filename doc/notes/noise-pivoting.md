@@ -15,3 +15,9 @@ The same 23.9 nV/rtHz appeared in the fourth attempt on the wake-up frequency (d
 The model bench and the gatenoise bench set `.options pivrel=0.1` as a card of the deck. Set with `option pivrel=0.1` inside .control, beside `option sparse`, it did not hold through the model bench's resets, and the bench at ff_hot still read 23.9 nV/rtHz. With the card, `signoff sim signoff/vco.toml gatenoise --corner ff_hot` reads 3.597 nV/rtHz as before.
 
 Commands: copies of the model bench's small-signal deck for ff_hot in the high band with the old and the new extracted core, with `noise v(xdut.xcore.xbank_vb) vnoiseref dec 4 1e4 1e7` (build/dev/ffn, not committed).
+
+## Again after the reference booster
+
+The reference booster added nodes that only leakage holds while it is off (the bottom of its diode stack, their midpoint and its mirror leg's source). The sign-off run after it read 22.5 nV/rtHz on both gates at ff_hot in one band and 3.59 nV/rtHz in the other, and the same deck gave 22.5 or 3.59 nV/rtHz as pivrel went from 0.02 to 0.9 with no pattern. With `rshunt=1e12` (1 Tohm from every node to ground) it read 3.593 and 3.594 nV/rtHz in both bands at pivrel = 0.1, and 3.593 with rshunt = 1e10 or gmin = 1e-10 as well (ngspice on the gatenoise decks of `signoff sim signoff/vco.toml gatenoise --corner ff_hot`, extracted core). The gatenoise and model benches now set `.options pivrel=0.1 rshunt=1e12`. 1 Tohm draws 1 pA per volt, which moves nothing that the benches read.
+
+Earlier in the same work, leaving the wake-up buffer's output floating while running (instead of parked) gave 22.5 nV/rtHz at ff_hot as well, for the same reason; that output is now parked on VGD.
