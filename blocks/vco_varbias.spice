@@ -52,7 +52,7 @@ XMBE1 BS1 ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=80 ad=58 as=58 p
 XMBE2 BS2 ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=80 ad=58 as=58 pd=516 ps=516
 XMP3 PM PM BS1 VDDA sky130_fd_pr__pfet_01v8_lvt W=800 L=0.5 nf=80 ad=116 as=116 pd=1000 ps=1000  $ 0.3 V of VSD(sat) at 2 mA
 XMP4 DRIVE PM BS2 VDDA sky130_fd_pr__pfet_01v8_lvt W=800 L=0.5 nf=80 ad=116 as=116 pd=1000 ps=1000
-XMDPD DRIVE ENB VGD VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks DRIVE on VGD, not VSS, so that FCB at VDDA is not across the precharge switches with the ripple on top
+XMDPD DRIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks DRIVE at VSS when idle
 XMPM PM WAKE VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9  $ shuts the mirror at once, or its sources spill into DRIVE
 
 * The buffer drives VB directly and the gates through about 300 ohm while FC

@@ -15,7 +15,7 @@ from cuyra.measure import MeasurementError, envelope, frequency, read_wrdata, ri
 SIGNALS = ("vdiff", "en", "fc", "hold", "ready")
 NODES = ("v(xdut.tankp)", "v(xdut.tankn)", "v(en)", "v(xdut.fc)", "v(xdut.hold)", "v(ready)")
 
-RUN_ONE = re.compile(r"^tran (\S+) 150n$", re.M)
+RUN_ONE = re.compile(r"^tran (\S+) (?:150n|\$&startup_stop)$", re.M)
 
 TUNING_FIELDS = ("corner", "band", "vdd", "code", "vtune_v", "mhz")
 
@@ -36,7 +36,7 @@ def startup_deck(text, stop, data_file):
     """
     runs = RUN_ONE.findall(text)
     if len(runs) != 1:
-        raise MeasurementError(f"{len(runs)} run-1 transients (tran ... 150n) in the deck, need 1")
+        raise MeasurementError(f"{len(runs)} run-1 transients in the deck, need 1")
     if text.count("\n.control\n") != 1 or text.count("\n.endc\n") != 1:
         raise MeasurementError("the deck needs exactly one .control section")
 

@@ -370,10 +370,11 @@ def n_row(cell):
     riser(cell, 13.5, [KBUS["WAKE"], mid(msb["g.WAKE"])])
 
     # XMDPD, XMWN, XMVBPD
-    dpd, _ = fet(cell, 30.3, y, "n", 1, 0.5, ["ENB"], ["DRIVE", "VGD"])
+    sds = ["DRIVE", "VSS"]
+    dpd, _ = fet(cell, 30.3, y, "n", 1, 0.5, ["ENB"], sds)
+    vss.append((30.3, 0.5, sds))
     riser(cell, 30.55, [KBUS["ENB"], mid(dpd["g.ENB"])])
-    riser(cell, 31.25, [KBUS["VGD"], mid(dpd["VGD"])])
-    stretch(cell, dpd["DRIVE"], 31.46, 32.3)     # DRIVE through XMWN's line
+    riser(cell, 31.25, [mid(dpd["DRIVE"]), NBUS["DRIVEO"]])
     wn, _ = fet(cell, 32.3, y, "n", 4, 0.5, ["FC"], ["DRIVE", "VB"])
     stretch(cell, wn["g.FC"], 31.8, 32.3)
     riser(cell, 32.0, [KBUS["FC"], mid(wn["g.FC"])])

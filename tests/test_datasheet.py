@@ -115,6 +115,13 @@ def test_startup_deck_refuses_other_decks(change):
         datasheet.startup_deck(change((DATASHEET_CASES / "run_top.sp").read_text()), 2e-6, "x.txt")
 
 
+def test_startup_deck_takes_run_one_by_its_stop_parameter():
+    text = (DATASHEET_CASES / "run_top.sp").read_text()
+    text = text.replace("tran 5p 150n\n", "tran 5p $&startup_stop\n")
+    lines = datasheet.startup_deck(text, 2e-6, "x.txt").splitlines()
+    assert "tran 5p 2e-06" in lines and "tran 5p $&startup_stop" not in lines
+
+
 def test_startup_deck_command(tmp_path):
     out = tmp_path / "after_en.sp"
     assert datasheet.main([str(DATASHEET_CASES / "run_top.sp"), str(out), "--stop", "2e-6",
