@@ -295,9 +295,10 @@ decks of its own. Its findings are R1 to R5.
      - Off channels idle on VIDLE, a follower of the varactor reference
        (about 0.6 V), on channels are pulled to VSS by a small NMOS, and the
        switch drivers run on SVDD, 45 to 75 mV under VDDA
-       (doc/notes/switch-oxide.md). The wake-up buffer's output is parked at
-       VSS in power-down only, because parked while running it put VDDA plus
-       the ripple on FCB across the precharge switches (1.982 V).
+       (doc/notes/switch-oxide.md). The wake-up precharge switches still see
+       VDDA plus 2 mV of ripple on FCB at ff_hot (1.982 V), because the
+       buffer's output is parked at VSS; parking it on VGD or leaving it
+       floating broke other rows, so oxide_all is open.
      - project rows oxide_all (the oxide bench: every MOSFET on the tank, on
        S and one MIM away, codes 0 and 3, both VTUNE ends, every corner) and
        oxide_stress (top, now with every switch node)
@@ -367,3 +368,43 @@ decks of its own. Its findings are R1 to R5.
      - Accepted: the supply current stays within the specification's 9 mA
        (SUPPLY_TT).
      - locked row supply_current
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults`` that signoff applies to a copy of the
+project. The figures are those of the sign-off run that the README's results
+table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Fault
+     - Caught by
+     - Note
+   * - The tail takes BAND where it needs its complement, in vco_core's
+       schematic and layout (``tail_segment_layout``)
+     - loop_gain (signoff/vco.toml)
+     - FAULT_LOOP_GAIN
+   * - The same slip in the schematic alone (``tail_segment_polarity``)
+     - lvs (signoff/vco_core.toml); a listed miss in signoff/vco.toml
+     - The core is simulated from its layout, so the patched schematic no
+       longer matches the extraction and the loop_gain runs stop at
+       signoff's extraction check.
+   * - The pair's cross-coupling drawn uncrossed (``pair_gates_uncrossed``)
+     - lvs (signoff/vco_core.toml)
+     -
+   * - The buffer's power-down pull-up on the wrong rail
+       (``buffer_pulldown_rail``)
+     - powerdown_current
+     -
+   * - The tail inductor typed as 0.75 nH (``tail_inductor_value``)
+     - tail_filter
+     - In a patched copy it also fails model_swing (21.6% at tt) and lowers
+       the model's F_tail from 1.24 to 0.59 in the low band (before this
+       review's repairs).
+   * - The cycle counter enabled by EN instead of the synchroniser's output
+       (``seq_ready_unsync``)
+     - seq_bench
+     -

@@ -20,4 +20,4 @@ Commands: copies of the model bench's small-signal deck for ff_hot in the high b
 
 The reference booster added nodes that only leakage holds while it is off (the bottom of its diode stack, their midpoint and its mirror leg's source). The sign-off run after it read 22.5 nV/rtHz on both gates at ff_hot in one band and 3.59 nV/rtHz in the other, and the same deck gave 22.5 or 3.59 nV/rtHz as pivrel went from 0.02 to 0.9 with no pattern. With `rshunt=1e12` (1 Tohm from every node to ground) it read 3.593 and 3.594 nV/rtHz in both bands at pivrel = 0.1, and 3.593 with rshunt = 1e10 or gmin = 1e-10 as well (ngspice on the gatenoise decks of `signoff sim signoff/vco.toml gatenoise --corner ff_hot`, extracted core). The gatenoise and model benches now set `.options pivrel=0.1 rshunt=1e12`. 1 Tohm draws 1 pA per volt, which moves nothing that the benches read.
 
-Earlier in the same work, leaving the wake-up buffer's output floating while running (instead of parked) gave 22.5 nV/rtHz at ff_hot as well, for the same reason; that output is now parked on VGD.
+Earlier in the same work, leaving the wake-up buffer's output floating while running (instead of parked at VSS) gave 22.5 nV/rtHz at ff_hot as well. With rshunt it read 4.03 nV/rtHz in both bands, against 3.59 with the output parked, so a floating output adds noise of its own, and it is parked at VSS again.

@@ -69,3 +69,14 @@ Runs are `signoff sim signoff/vco.toml BENCH --corner C --samples 0 -j 2 --out b
 The oxide bench takes about 110 s of CPU time per corner and band (four settled points of 9 and 6 ns after an operating point).
 
 What is left at 1.985 V is not a switch. XMFNP and XMFPP in vco_varbias, the PMOS halves of the fast-charge paths to the varactor gates, hold their gates on FCB at VDDA while DRIVE is parked at VSS, and the swing coupled onto DRIVE takes the pair 5 mV past 1.98 V in both bands. The largest switch figure is 1.943 V (the band pull-down's gate against VSS, low band, ff_hot), and the largest on-switch figure is 1.906 V (a trim switch's gate against its channel). At tt the same varbias pair reads 1.805 V, 5 mV over VDDA, so it only fails the row where VDDA is 1.98 V. The loop gain lost 2.3% in the high band, mostly because the on trim switches now see 75 mV less gate drive.
+
+## After the wake-up repair
+
+With the wake-up buffer changed as in doc/notes/varbias-ss-hot-wake.md, the same pair reads 1.9817 V at ff_hot in both bands (`signoff sim signoff/vco.toml oxide --corner ff_hot,ss_hot`, extracted core). A probe of the oxide deck showed FCB reaching 1.9828 V, 2.8 mV over VDDA, while DRIVE stays within 0.15 mV of VSS, so the excess is the gates' ripple coupled onto FCB through the switches' overlap. Two ways of keeping DRIVE off VSS were tried, and both were taken back:
+
+| DRIVE while running | oxide_all at ff_hot | What it broke |
+|---|---|---|
+| floating (parked in power-down only) | 1.943 V | gate noise 4.03 nV/rtHz at ff_hot in both bands, against 4 |
+| parked on VGD | not read | tail current 6 to 12% low 80 to 120 ns after FC falls at ss_hot and ss_cold, against 3%; t90 77 ns at ss_hot |
+
+So oxide_all stays open at 1.9817 V. A fix would lower FCB's high level (its inverter on SVDD) or give FCB a capacitance of several pF; neither was drawn.
