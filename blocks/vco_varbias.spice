@@ -28,7 +28,7 @@ XMD2 MID MID VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=0.15 nf=20 ad=29 as=29 pd=2
 
 * reference booster
 * While waking, four more units of current run into four more units of the
-* diodes, so REF keeps its level but is four times stiffer.
+* diodes, so REF keeps its level but is five times as stiff.
 XMCEB CSB WAKEB VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=2.32 pd=20.6 ps=20.6  $ 10 mV at 400 uA, as XMCE2
 XMCPB REF CP CSB VDDA sky130_fd_pr__pfet_01v8_lvt W=80 L=0.5 nf=16 ad=11.6 as=11.6 pd=104 ps=104  $ four XMCP2
 XMDB1 REF REF MIDB VSS sky130_fd_pr__nfet_01v8 W=800 L=0.15 nf=80 ad=116 as=116 pd=1000 ps=1000  $ four XMD1

@@ -307,12 +307,13 @@ decks of its own. Its findings are R1 to R5.
        value and VB then dragged down by them over microseconds.
      - breaks the burst-mode use
      - The reference's current and the buffer's tail come from VGD, the IREF
-       diode's gate ahead of the bias filter; a booster makes REF four times
-       stiffer while waking; VB is tied to REF during HOLD; the buffer's tail
-       is doubled (doc/notes/varbias-ss-hot-wake.md, attempts 5 to 8). Met at
+       diode's gate ahead of the bias filter. A booster makes REF five times
+       as stiff while waking, VB is tied to REF during HOLD, and the buffer's
+       tail is doubled (doc/notes/varbias-ss-hot-wake.md, attempts 5 to 8). Met at
        tt, ss_cold and ff_hot; ss_hot still misses (WAKE_SS_HOT).
-     - project rows wake_frequency and wake_frequency_mismatch, open for
-       ss_hot; make longrun (run 1 to 2.5 us with reltol = 1e-6), not run yet
+     - project rows wake_frequency (open for ss_hot) and
+       wake_frequency_mismatch, and make longrun (run 1 to 2.5 us with
+       reltol = 1e-6), which has not run yet
    * - 17: pd at ff_hot: 1.350 of 1.602 uA flowed into IREF through the
        low-threshold PMOS half of the diode's gate switch.
      - product margin, wrong pin description
@@ -323,9 +324,9 @@ decks of its own. Its findings are R1 to R5.
        model's (2/pi) I_TAIL R_TK reads 13% low there.
      - the ff_hot phase-noise estimate is optimistic by an amount the model
        cannot give
-     - Stated in the datasheet beside the ff_hot figures; no change to the
-       circuit in this issue.
-     - top's printed vds_min_v at every corner (VDS_FF)
+     - Stated in the datasheet beside the ff_hot figures; the circuit is
+       unchanged for it.
+     - top's printed vds_min_v at every corner (0.10 V at ff_hot in the low band, 0.19 V in the high band)
    * - 19: the model bench's deck writing and parsing had no known answer:
        tail noise read at f0, C_TOT = dbdf/(2 pi), one gate for the mean of
        two, a missing square or G_TK = gnet + gm would all have passed.

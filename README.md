@@ -23,7 +23,7 @@ A dual-band NMOS LC VCO on SKY130 for the serializer clock of a burst-mode optic
    vco_seq (SystemVerilog, kit cells): REFCLK, EN --> PU, FC, HOLD, READY
 ```
 
-The varactor gates are AC coupled to the tank and biased from a reference referred to VSS (two diode-connected nfet_01v8 fed by a copy of IREF, 1.24 V at tt) through 0.5 Mohm each, so slow supply changes do not move the frequency and the gate network adds little noise. An off band or trim switch, and C_S's band switch, idles with its channel on VIDLE, a source follower of that reference (about 0.6 V), and every switch driver runs on SVDD, 50 to 70 mV under VDDA, so the tank swing keeps each switch's oxide within 1.98 V in both states (doc/notes/switch-oxide.md). Waking up takes three phases. The reference's current and the wake-up buffer's tail are mirrored from VGD, the IREF diode's own gate ahead of the bias filter, which is up a few nanoseconds after EN, so the reference does not wait for VG. While FC is high (3 REFCLK cycles after EN), the fast-charge replica drives VG, a unity-gain wake-up buffer drives the filter node VB and both gates, and a booster runs four more units of current into four more units of the reference's diodes, so REF keeps its level but is four times stiffer. While HOLD is high (from FC's fall to READY, 7 more cycles), the IREF diode finishes VG past R_F, VB is tied to the boosted reference past its filter, and the gates are held on VB through about 1.6 kohm. The buffer's output sits close to VDDA, so it is off by up to about 40 mV at the slow and fast corners, and the tie to REF takes that off VB before READY. When READY rises the nodes that set the frequency and the swing are left to their own filters.
+The varactor gates are AC coupled to the tank and biased from a reference referred to VSS (two diode-connected nfet_01v8 fed by a copy of IREF, 1.24 V at tt) through 0.5 Mohm each, so slow supply changes do not move the frequency and the gate network adds little noise. An off band or trim switch, and C_S's band switch, idles with its channel on VIDLE, a source follower of that reference (about 0.6 V), and every switch driver runs on SVDD, 50 to 70 mV under VDDA, so the tank swing keeps each switch's oxide within 1.98 V in both states (doc/notes/switch-oxide.md). Waking up takes three phases. The reference's current and the wake-up buffer's tail are mirrored from VGD, the IREF diode's own gate ahead of the bias filter, which is up a few nanoseconds after EN, so the reference does not wait for VG. While FC is high (3 REFCLK cycles after EN), the fast-charge replica drives VG, a unity-gain wake-up buffer drives the filter node VB and both gates, and a booster runs four more units of current into four more units of the reference's diodes, so REF keeps its level but is five times as stiff. While HOLD is high (from FC's fall to READY, 7 more cycles), the IREF diode finishes VG past R_F, VB is tied to the boosted reference past its filter, and the gates are held on VB through about 1.6 kohm. The buffer's output sits close to VDDA, so it is off by up to about 40 mV at the slow and fast corners, and the tie to REF takes that off VB before READY. When READY rises the nodes that set the frequency and the swing are left to their own filters.
 
 ## Getting started
 
@@ -123,7 +123,7 @@ At the steepest step, pn_kmax_dbc at tt is -117.1 dBc/Hz in the low band and -11
 
 ## Layout
 
-vco_core is drawn by `layout/vco_core.py` with gdstk and checked by signoff with Magic and netgen (LVS) and with both the KLayout deck and Magic's full rules (DRC). `make layout` writes `build/gds/vco_core.gds` and the netlist that the benches simulate. The core measures SIZE_TBD, the figure vco_core.area_um2 of `signoff run signoff/vco_core.toml`).
+vco_core is drawn by `layout/vco_core.py` with gdstk and checked by signoff with Magic and netgen (LVS) and with both the KLayout deck and Magic's full rules (DRC). `make layout` writes `build/gds/vco_core.gds` and the netlist that the benches simulate. The core measures 205.9 um by 447.1 um (92,058 um², the figure vco_core.area_um2 of `signoff run signoff/vco_core.toml`).
 
 ![vco_core layout](doc/vco_core_layout.png)
 

@@ -35,14 +35,12 @@ The two inductors are lumped models and are not part of the drawn core. Everythi
 | VSS | supply | 0 V | ground and substrate |
 | EN | in | CMOS | 1 runs, 0 powers down, asynchronous to REFCLK |
 | REFCLK | in | CMOS | 156.25 MHz, must keep running in power-down |
-| IREF | in | about 0.95 V at tt, up to 1.05 V at ss_cold | 100 uA sourced into the pin, open in power-down |
+| IREF | in | about 0.95 V at tt, up to 1.05 V at ss_cold | 100 uA sourced into the pin, from a source with that much compliance; open in power-down (0.1 uA or less at ff_hot) |
 | BAND | in | CMOS | 0 selects 2.40 to 2.60 GHz, 1 selects 3.00 to 3.25 GHz |
 | TRIM1, TRIM0 | in | CMOS | binary code n adds n trim units, code 1 is nominal |
 | VTUNE | in | 0.2 V to VDDA - 0.2 V | varactor control from the loop filter, referred to VSS |
 | OUTP, OUTN | out | CML | differential clock into a CML divider's clock pair |
-| READY | out | CMOS | 1 once the swing and the frequency-setting nodes have settled |
-
-The source that feeds IREF needs the compliance given above, because the pin sits at the gate voltage of the mirror's input device.
+| READY | out | CMOS | 1 from 10 REFCLK cycles after the synchronised EN (see Wake-up sequence for what it means) |
 
 ## Operating conditions
 
@@ -140,8 +138,8 @@ When EN rises, PU follows through one buffer and turns on the tail, the buffer a
 
 | Phase | Outputs | Length | What happens |
 |---|---|---|---|
-| Fast charge | PU, FC | 3 REFCLK cycles after the synchronised EN | the replica drives the gate filter, a wake-up buffer copies the varactor reference onto VB and both varactor gates |
-| Hold | PU, HOLD | 7 more cycles | the IREF diode finishes VG past R_F, the gates are held on VB through about 1.6 kohm |
+| Fast charge | PU, FC | 3 REFCLK cycles after the synchronised EN | the replica drives the gate filter, the wake-up buffer drives VB and both varactor gates, and the reference runs boosted (five times its current into five times its diodes) |
+| Hold | PU, HOLD | 7 more cycles | the IREF diode finishes VG past R_F, VB is tied to the boosted reference, the gates are held on VB through about 1.6 kohm |
 | Running | PU, READY | until EN falls | every node that sets the frequency or the swing is left to its own filter |
 
 READY rises 10 REFCLK cycles after the synchronised EN, which is 70 to 77 ns after EN at 156.25 MHz. The oscillation itself grows with a time constant of about 0.5 ns, so the bias sets the start-up time, and READY comes well after the 90% swing point (the "READY after 90% swing" row). When EN falls, PU, FC, HOLD and READY fall at once, every flip-flop is reset, IREF is cut off and REFCLK is gated at the sequencer's first gate, so nothing toggles in power-down.
@@ -195,4 +193,4 @@ The worst over the four corners, in the sign-off run of the electrical table, is
 
 ![vco_core layout](vco_core_layout.png)
 
-vco_core measures 195.5 um by 420.8 um (82,603 um²). The picture is the drawn layout (the GDS that layout/vco_core.py writes), not a simulation, drawn by `make layout-png` with the layout of commit 31ca1ef (after the change of C_S). `signoff run signoff/vco_core.toml` checks it for DRC (the KLayout deck and Magic's full rules) and LVS (Magic and netgen). From the top it holds the band and trim units, the coupling MIMs with the varactors under them, the cross-coupled pair, the tail with C_S and C_big, and the varactor gate reference. TANKP and TANKN, the control lines and the supplies run on met5. The inductors are not drawn and are connected at TANKP, TANKN and the centre tap (tank inductor) and at S and T (tail inductor).
+vco_core measures 205.9 um by 447.1 um (92,058 um²). The picture is the drawn layout (the GDS that layout/vco_core.py writes), not a simulation, drawn by `make layout-png` from the present layout. `signoff run signoff/vco_core.toml` checks it for DRC (the KLayout deck and Magic's full rules) and LVS (Magic and netgen). From the top it holds the band and trim units, the coupling MIMs with the varactors under them, the cross-coupled pair, the tail with C_S and C_big, and the varactor gate reference. TANKP and TANKN, the control lines and the supplies run on met5. The inductors are not drawn and are connected at TANKP, TANKN and the centre tap (tank inductor) and at S and T (tail inductor).

@@ -45,7 +45,7 @@ A 1.2 us wake-up run of the drawn core showed the gates 29 mV (tt) to 160 mV (ss
 |---|---|---|---|---|---|
 | 5 | reference current and buffer tail mirrored from VGD, the IREF diode's own gate ahead of R_F, which is up within a few ns of EN | +0.14% | +0.63, +1.07% | not run | not run |
 | 6 | as 5, with VB tied to REF during HOLD instead of to the buffer | +0.25% | +0.65, +1.09% | not run | not run |
-| 7 | as 5, with a booster that runs four more units of current into four more units of diodes during the wake-up, so REF keeps its level but is four times stiffer, VB tied to it during HOLD, and the buffer on VB during FC only | +0.13% | not run, +0.54% | not run | +0.15% |
+| 7 | as 5, with a booster that runs four more units of current into four more units of diodes during the wake-up, so REF keeps its level but is five times as stiff, VB tied to it during HOLD, and the buffer on VB during FC only | +0.13% | not run, +0.54% | not run | +0.15% |
 | 8 | as 7, with the buffer's tail doubled to about 8 mA | +0.13% | 0.00, -0.05% | +0.36, +0.64% | +0.12% |
 
 Three effects remain, each seen in the probed nodes:
