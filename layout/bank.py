@@ -1,4 +1,4 @@
-"""Layout of core_bank, the switched MIM units of the tank: writes build/bank/core_bank.gds."""
+"""Layout of core_bank, the tank's switched MIM units."""
 import os
 import sys
 
@@ -7,48 +7,49 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from parts import SD, drop, kit_cell, label, mim, mos, rect, res_hpo, via  # noqa: E402
 
-GAP = 1.0                # between the two halves of a switch, on the centre line
-LEVEL = 5.1              # pitch of the switch levels
-RES = {12.0: [7.5] * 4, 26.7: [3.75] * 4}   # bias resistors by cap side: 30 um for a trim unit, 15 um for the band unit
-RES_X = 4.4              # width of a folded resistor
-BUS = 0.4                # width of a met3 control bus
-ROW_Y = 3.0              # kit cell row, above the bottom pins
-BAR = (18.5, 22.5)       # TANKP and TANKN straps, x from the centre line
+GAP = 1.0                # switch halves' centre gap
+LEVEL = 5.1              # switch level pitch
+RES = {12.0: [7.5] * 4, 26.7: [3.75] * 4}   # bias resistor segments by cap side, 30 um (trim) and 15 um (band)
+RES_X = 4.4              # folded resistor width
+BUS = 0.4                # met3 control bus width
+ROW_Y = 3.0              # driver row, above the pins
+BAR = (18.5, 22.5)       # tank straps, x from centre
 
-# base y, cap side, levels, fingers a half row, gate net, bias net, side of
-# the pull-down (XMT1B's sits on its P plate, so that the two trim 1 units
-# differ and the extraction can name their plates)
+# base y, cap side, levels, fingers per half row, gate, bias, pull-down side
+# XMT1B's pull-down is placed on its P plate to let the extraction tell the
+# two trim 1 units apart.
 UNITS = [
-    (8.0, 12.0, 1, 9, "TRIM1G", "VIDLE", -1),     # XMT1B: 2 x 9 fingers
+    (8.0, 12.0, 1, 9, "TRIM1G", "VIDLE", -1),     # XMT1B, 2 x 9 fingers
     (22.0, 12.0, 1, 9, "TRIM1G", "VIDLE", 1),     # XMT1A
     (36.0, 12.0, 1, 9, "TRIM0G", "VIDLE", 1),     # XMT0
-    (50.0, 26.7, 4, 15, "BANDB", "VIDLE", 1),     # XMBS: 4 x 2 x 15 fingers
+    (50.0, 26.7, 4, 15, "BANDB", "VIDLE", 1),     # XMBS, 4 levels of 2 x 15
 ]
-PULL_X = 2.7            # inner edge of a pull-down, from the centre line
-LANDING = 15.4          # strap beyond the band unit, for via4 from the tank's met5
+PULL_X = 2.7            # pull-down inner edge
+LANDING = 15.4          # strap past the band unit, for the tank's via4
 
-# switch drivers in one row on SVDD, flipped so that VGND faces the switches
+# switch drivers on SVDD
+# The row is flipped so that VGND faces the switches and their VSS spine.
 ROW = ["tap", "XIB1", "tap", "XIT0A", "XIT0B", "tap", "XIT1A", "XIT1B", "tap"]
 ROW_X = -3.91
 INVERTERS = {"XIB1": ("BAND", "BANDB"), "XIT0A": ("TRIM0", "TRIM0N"), "XIT0B": ("TRIM0N", "TRIM0G"),
              "XIT1A": ("TRIM1", "TRIM1N"), "XIT1B": ("TRIM1N", "TRIM1G")}
 INPUTS = ("BAND", "TRIM0", "TRIM1")
-# bottom pins: x centre and width
+# bottom pin x and width
 PINS = {"SVDD": (-7.0, 2.0), "BAND": (-3.68, 1.4), "TRIM0": (-1.84, 1.0), "VIDLE": (-0.6, 0.8),
         "TRIM1": (1.38, 1.0), "VSS": (6.0, 2.0)}
 
 
 def unit(cell, yb, cap, levels, fingers, gate, bias, pull, bus):
-    """One switched unit, mirror-symmetric about x = 0 but for the N plate's
-    pull-down. Returns the top y of its gate and bias connections and the y
-    of its highest body strip."""
+    """One switched unit, mirror-symmetric about x = 0 except for its
+    pull-down. Returns the top y of its gate and bias routes and the y of
+    its highest body strip."""
     half = fingers * 0.15 + (fingers + 1) * SD
     xs = GAP / 2 + half
     ys = yb + 2.6
 
-    # switch levels, each two rows of odd finger count, so that the mirror
-    # image of every BXP stripe is a BXN stripe. Odd levels swap which plate
-    # takes the lower met2 line.
+    # switch levels
+    # Each half has an odd finger count so that every P stripe mirrors onto
+    # an N stripe. Odd levels swap which plate takes the lower met2 line.
     top = {}
     for k in range(levels):
         y0 = ys + k * LEVEL
@@ -60,7 +61,7 @@ def unit(cell, yb, cap, levels, fingers, gate, bias, pull, bus):
             rect(cell, "met2", -GAP / 2, a, GAP / 2, b)
         rect(cell, "met1", -GAP / 2, tap - 0.145, GAP / 2, tap + 0.145)
 
-        # P line out to the left plate, N line to the right one
+        # P left, N right
         for net, side in (("P", -1), ("N", 1)):
             a, b = lines[net]
             rect(cell, "met2", side * xs, a, side * (xs + 0.7), b)
@@ -71,7 +72,7 @@ def unit(cell, yb, cap, levels, fingers, gate, bias, pull, bus):
         via(cell, "met2", "met3", bus[gate] - BUS / 2, a - 0.04, bus[gate] + BUS / 2, b + 0.04)
     plate_top = max(top.values()) + 0.3
 
-    # bias resistors, outer end on the plate and inner end on the bias route
+    # bias resistors
     for side in (-1, 1):
         x0 = -(xs + 1.0 + RES_X) if side < 0 else xs + 1.0
         first, last, _ = res_hpo(cell, x0, yb, 0.35, RES[cap])
@@ -82,7 +83,7 @@ def unit(cell, yb, cap, levels, fingers, gate, bias, pull, bus):
     rect(cell, "met2", -(xs + 1.375), ry - 0.2, xs + 1.375, ry + 0.2)
     via(cell, "met2", "met3", bus[bias] - BUS / 2, ry - 0.2, bus[bias] + BUS / 2, ry + 0.2)
 
-    # pull-down of one plate above its half, gate on the unit's bus
+    # plate pull-down
     yp = ys + levels * LEVEL
     width = 0.15 + 2 * SD
     x0 = PULL_X if pull > 0 else -PULL_X - width
@@ -99,7 +100,7 @@ def unit(cell, yb, cap, levels, fingers, gate, bias, pull, bus):
     rect(cell, "met2", bus[gate], a, px0 if pull > 0 else px1, b)
     via(cell, "met2", "met3", bus[gate] - BUS / 2, a - 0.04, bus[gate] + BUS / 2, b + 0.04)
 
-    # capacitors, each bottom plate joined to its switch end by one met3 sheet
+    # capacitors and plate sheets
     xc = xs + 6.9
     for side in (-1, 1):
         mim(cell, -(xc + cap) if side < 0 else xc, yb, cap, cap)
@@ -109,7 +110,7 @@ def unit(cell, yb, cap, levels, fingers, gate, bias, pull, bus):
 
 
 def kit_row(lib, cell):
-    """Inverters with their taps; returns the bus x and start y of each net."""
+    """Driver inverters and taps. Returns the bus x and start y of each net."""
     tap, _, (tap_w, _) = kit_cell(lib, "sky130_fd_sc_hd__tapvpwrvgnd_1")
     inv, _, (inv_w, _) = kit_cell(lib, "sky130_fd_sc_hd__inv_1")
     x = ROW_X
@@ -128,7 +129,7 @@ def kit_row(lib, cell):
         x += tap_w if name == "tap" else inv_w
     row_end = x
 
-    # TRIM0N and TRIM1N: each first inverter's output meets the next one's input in met1
+    # TRIM0N and TRIM1N links
     for net in [n for n in outputs if n in points]:
         (lx, ly), (ax, ay) = outputs.pop(net), points.pop(net)
         rect(cell, "met1", lx - 0.15, ly - 0.15, ax + 0.15, ly + 0.15)
@@ -137,7 +138,7 @@ def kit_row(lib, cell):
     for net, (px, py) in points.items():
         via(cell, "met1", "met3", px - BUS / 2, py - 0.2, px + BUS / 2, py + 0.2)
 
-    # supplies: VPWR out to the left, VGND out to the right
+    # VPWR left, VGND right
     vx, sx = PINS["SVDD"][0], PINS["VSS"][0]
     rect(cell, "met1", vx - 0.6, ROW_Y - 0.24, ROW_X, ROW_Y + 0.24)
     via(cell, "met1", "met3", vx - 0.5, ROW_Y - 0.24, vx + 0.5, ROW_Y + 0.24)
@@ -146,7 +147,7 @@ def kit_row(lib, cell):
     via(cell, "met1", "met3", sx - 0.5, ROW_Y + 2.48, sx + 0.5, ROW_Y + 2.96)
     rect(cell, "met3", sx - 0.5, 2.0, sx + 0.5, ROW_Y + 2.72)
 
-    # inputs down to their pins, VIDLE straight up from its own
+    # input pins and VIDLE
     for net in INPUTS:
         px, py = points[net]
         rect(cell, "met3", px - BUS / 2, 2.0, px + BUS / 2, py)
@@ -169,11 +170,12 @@ def draw(lib):
         x, y0 = points[net]
         rect(cell, "met3", x - BUS / 2, y0, x + BUS / 2, y1)
 
-    # VSS spine: met1 up the centre gap, taking every body strip
+    # VSS spine, centre gap
     rect(cell, "met1", -0.2, ROW_Y + 2.5, 0.2, body + 0.145)
 
-    # tank straps, over every top plate of their side. They run on past the
-    # band unit, where the tank's met5 lands on them clear of the MIM contacts.
+    # tank straps
+    # The straps run on past the band unit so that the tank's met5 can land
+    # on them clear of the MIM contacts.
     top = UNITS[-1][0] + UNITS[-1][1] + LANDING
     for net, side in (("TANKP", -1), ("TANKN", 1)):
         rect(cell, "met4", side * BAR[0], UNITS[0][0] + 1.0, side * BAR[1], top)

@@ -1,4 +1,4 @@
-"""Layout of core_levels, the switch idle level VIDLE and the lowered supply SVDD of C_S's switch driver."""
+"""Layout of core_levels, the switches' idle level VIDLE and the drivers' supply SVDD."""
 import os
 import sys
 
@@ -7,10 +7,10 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from parts import label, mim, mos, rect, res_hpo, via  # noqa: E402
 
-Y0 = 3.0               # device rows
+Y0 = 3.0               # device row
 HEIGHT = 31.0
 
-# met3 risers and bottom pins: x centre
+# riser and pin x centres
 X_REF, X_VIDLE, X_VDDA, X_VG, X_VSS, X_SVDD = 0.2, 1.0, 5.0, 6.4, 9.1, 13.0
 
 
@@ -18,19 +18,19 @@ def draw(lib):
     cell = lib.new_cell("core_levels")
     ports = {}
 
-    # XMI, the follower, and XMSV, the mirror quarter under XISB1's supply
+    # XMI follower, XMSV mirror quarter
     mi, (mx0, mx1), _ = mos(cell, 2.0, Y0, "nlvt", 5.0, 0.15, ["REF"] * 4,
                             ["VIDLE", "VDDA", "VIDLE", "VDDA", "VIDLE"])
     sv, (sx0, sx1), _ = mos(cell, 7.0, Y0, "n", 1.0, 0.5, ["VG"], ["SVDD", "VSS"])
 
-    # XRI from VSS (first end) to VIDLE (last end), XRSV from SVDD up to VDDA
+    # XRI and XRSV
     ri_vss, ri_idle, _ = res_hpo(cell, 10.0, 1.0, 0.35, [5.5, 5.5])
     sv_low, sv_high, _ = res_hpo(cell, 14.0, 1.0, 0.35, [2.0])
 
-    # XCI, top plate on VIDLE, its bottom plate 2 um clear of the risers
+    # XCI, clear of the risers
     mim(cell, 3.5, 14.0, 15.0, 15.0)
 
-    # VSS: both body strips, XMSV's source, XRI's end, the MIM's bottom plate
+    # VSS to bodies and plates
     rect(cell, "met1", mx0, Y0 - 0.65, ri_vss[0] + 0.125, Y0 - 0.36)
     cx = sx0 + 0.165 + (0.33 + 0.5)
     rect(cell, "met1", cx - 0.13, Y0 - 0.4, cx + 0.13, Y0 + 0.1)
@@ -38,7 +38,7 @@ def draw(lib):
     via(cell, "met1", "met3", X_VSS - 0.3, 0.3, X_VSS + 0.3, 0.8)
     rect(cell, "met3", X_VSS - 0.3, 0.0, X_VSS + 0.3, 14.0)
 
-    # VIDLE: follower source, XRI, MIM top plate
+    # VIDLE to XRI and XCI
     a, b = mi["VIDLE"]
     rect(cell, "met2", X_VIDLE - 0.2, a, mx0, b)
     via(cell, "met2", "met3", X_VIDLE - 0.2, a - 0.04, X_VIDLE + 0.2, b + 0.04)
@@ -50,7 +50,7 @@ def draw(lib):
     rect(cell, "met4", X_VIDLE - 0.2, 10.2, 4.5, 11.0)
     rect(cell, "met4", 3.5, 10.2, 4.5, 14.8)
 
-    # VDDA: follower drain and the top end of XRSV
+    # VDDA to follower and XRSV
     a, b = mi["VDDA"]
     rect(cell, "met2", mx1, a, X_VDDA + 0.2, b)
     via(cell, "met2", "met3", X_VDDA - 0.2, a - 0.04, X_VDDA + 0.2, b + 0.04)
@@ -60,7 +60,7 @@ def draw(lib):
     via(cell, "met2", "met3", X_VDDA - 0.2, yv - 0.2, X_VDDA + 0.2, yv + 0.2)
     rect(cell, "met3", X_VDDA - 0.2, 0.0, X_VDDA + 0.2, b + 0.04)
 
-    # SVDD: XMSV's drain and the low end of XRSV
+    # SVDD from XMSV to XRSV
     a, b = sv["SVDD"]
     rect(cell, "met2", sx1, a, 8.7, b)
     rect(cell, "met2", 8.4, 1.98, 8.7, b)
@@ -69,13 +69,13 @@ def draw(lib):
     via(cell, "met2", "met3", X_SVDD - 0.2, 1.98, X_SVDD + 0.2, 2.38)
     rect(cell, "met3", X_SVDD - 0.2, 0.0, X_SVDD + 0.2, 2.38)
 
-    # VG to XMSV's gate
+    # VG to XMSV
     a, b = sv["VG"]
     rect(cell, "met2", X_VG - 0.2, a, sx0, b)
     via(cell, "met2", "met3", X_VG - 0.2, a - 0.04, X_VG + 0.2, b + 0.04)
     rect(cell, "met3", X_VG - 0.2, 0.0, X_VG + 0.2, b + 0.04)
 
-    # REF: the follower's gate up the left edge to the top
+    # REF up the left edge
     a, b = mi["REF"]
     rect(cell, "met2", X_REF - 0.2, a, mx0, b)
     via(cell, "met2", "met3", X_REF - 0.2, a - 0.04, X_REF + 0.2, b + 0.04)

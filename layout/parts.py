@@ -1,14 +1,9 @@
-"""Drawing functions for the VCO core's devices on SKY130 (gdstk).
-
-Each function draws one kind of device or wire with the kit's minimum rules
-plus a small margin. Sizes are in um; every coordinate is snapped to the
-5 nm manufacturing grid.
-"""
+"""SKY130 devices and wires for the VCO core's layout, in um on the 5 nm grid."""
 import math
 
 import gdstk
 
-# GDS layer, datatype
+# GDS layer and datatype
 L = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
@@ -17,10 +12,10 @@ L = {
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
     "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13),
 }
-# label layers of the metals, for port names
+# port label layers
 LABEL = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5),
          "met4": (71, 5), "met5": (72, 5)}
-# cut size, spacing, enclosure by the lower and the upper layer
+# size, space, enclosure below and above
 CUT = {
     "licon": (0.17, 0.17, 0.08, 0.08),
     "mcon": (0.17, 0.19, 0.0, 0.06),
@@ -70,7 +65,7 @@ def cuts(cell, cut, x0, y0, x1, y1, pitch=None):
 
 
 def via(cell, lo, hi, x0, y0, x1, y1):
-    """Via stack between two metals over a box that both metals cover."""
+    """Via stack from lo to hi, every metal drawn over the whole box."""
     i, j = STACK.index(lo), STACK.index(hi)
     for a, b in zip(STACK[i:j], STACK[i + 1:j + 1]):
         rect(cell, a, x0, y0, x1, y1)
@@ -86,14 +81,14 @@ def vline(cell, layer, x, y0, y1, w):
     rect(cell, layer, x - w / 2, y0, x + w / 2, y1)
 
 
-SD = 0.33      # source/drain stripe: 0.08 + licon 0.17 + 0.08 to the gates
-LINE = 0.32    # a met2 line that takes a via on each side
-LSP = 0.2      # between met2 lines
+SD = 0.33      # source/drain stripe, licon 0.17 with 0.08 to each gate
+LINE = 0.32    # met2 line, via 0.15 with 0.085 enclosure each side
+LSP = 0.2      # met2 line spacing
 
 
 def tap(cell, x0, x1, y0, pch):
-    """Body tap strip (met1) under a row whose diffusion starts at y0: a
-    p-tap for n devices, an n-tap for p devices (the caller draws the nwell)."""
+    """Body tap strip on met1 below a row whose diffusion starts at y0, an
+    n-tap if pch. The caller draws the nwell."""
     ty1 = y0 - 0.3
     ty0 = ty1 - 0.41
     rect(cell, "tap", x0, ty0, x1, ty1)
@@ -105,16 +100,15 @@ def tap(cell, x0, x1, y0, pch):
 
 
 def mos(cell, x0, y0, kind, w, l, gates, sds, body=True):
-    """One row of fingers. kind: n, nlvt, p or plvt; w: finger width.
+    """One row of fingers of kind n, nlvt, p or plvt, each w wide and l long.
 
-    gates[i] is the net of finger i, sds[j] the net of diffusion j (one
-    more than the fingers). Each source/drain stripe has a met1 strip; the
-    stripes meet their nets on met2 lines across the diffusion, and the
-    gates, joined in runs by poly bars above the diffusion, meet theirs on
-    met2 lines above the bars. A body tap strip (met1) runs below.
-    Returns {net: (y0, y1)} of each met2 line, the x extent, and the body
-    strip's y centre. A net on both a gate and a diffusion has its two lines
-    joined past the row's right end and is returned with its diffusion line.
+    gates[i] is the net of finger i and sds[j] the net of stripe j, so sds
+    has one entry more than gates. The stripes meet their nets on met2 lines
+    across the diffusion. The gates are joined in runs by poly bars and meet
+    their nets on met2 lines above the bars. A body tap strip runs below.
+    Returns the met2 lines as {net: (y0, y1)}, the x extent and the body
+    strip's y centre. A net on both a gate and a stripe gets a met3 jumper
+    past the row's right end and is returned with its stripe line.
     """
     nf = len(gates)
     assert len(sds) == nf + 1
@@ -128,7 +122,7 @@ def mos(cell, x0, y0, kind, w, l, gates, sds, body=True):
     if kind.endswith("lvt"):
         rect(cell, "lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
 
-    # met2 lines over the diffusion, one per source/drain net
+    # source/drain net lines
     nets = list(dict.fromkeys(sds))
     span = w - 0.08
     assert len(nets) * LINE + (len(nets) - 1) * 0.14 <= span + 1e-9, \
@@ -154,7 +148,7 @@ def mos(cell, x0, y0, kind, w, l, gates, sds, body=True):
         a, b = lines[net]
         rect(cell, "via", cx - 0.075, (a + b) / 2 - 0.075, cx + 0.075, (a + b) / 2 + 0.075)
 
-    # gates: fingers, then one poly bar for each run of the same net
+    # gate fingers and bars
     by0 = y1 + 0.2
     by1 = by0 + 0.33
     for i in range(nf):
@@ -188,8 +182,7 @@ def mos(cell, x0, y0, kind, w, l, gates, sds, body=True):
         rect(cell, "met1", cx - 0.13, cy, cx + 0.13, b)
         rect(cell, "via", cx - 0.075, (a + b) / 2 - 0.075, cx + 0.075, (a + b) / 2 + 0.075)
         i = j + 1
-    # a net on both a gate and a diffusion (diodes, dummies): join its two
-    # lines with a met3 jumper past the row's right end
+    # jumpers for diodes and dummies
     for k, net in enumerate(n for n in gnets if n in lines):
         jx = x1 + 0.6 + k * 0.8
         for a, b in (lines[net], glines[net]):
@@ -200,7 +193,7 @@ def mos(cell, x0, y0, kind, w, l, gates, sds, body=True):
     for net, line in glines.items():
         lines.setdefault(net, line)
 
-    # body tap strip below
+    # body tap and nwell
     ty1 = y0 - 0.3
     ty0 = ty1 - 0.41
     if body:
@@ -211,10 +204,8 @@ def mos(cell, x0, y0, kind, w, l, gates, sds, body=True):
 
 
 def res_hpo(cell, x0, y0, w, lengths, gap=1.0):
-    """P+ poly resistor (res_high_po) of width w as straight segments in series.
-
-    Segments stand side by side from x0, each with a 2 um licon slot at both
-    ends, joined by met1 at alternate ends. Returns the centres of the two
+    """res_high_po of width w as straight segments in series, side by side
+    from x0, each ending in a 2 um licon slot. Returns the centres of the two
     end terminals (met1) and the x extent.
     """
     slot = 2.0
@@ -232,7 +223,7 @@ def res_hpo(cell, x0, y0, w, lengths, gap=1.0):
             rect(cell, "met1", x + w / 2 - 0.125, hy - 0.05, x + w / 2 + 0.125, hy + slot + 0.05)
             cuts(cell, "mcon", x + w / 2 - 0.125, hy - 0.05, x + w / 2 + 0.125, hy + slot + 0.05)
         ends.append((x + w / 2, ya + 0.08 + slot / 2, yb - head + slot / 2))
-    # join the segments: top ends of 0-1, bottom ends of 1-2, ...
+    # alternating series links
     for k in range(len(lengths) - 1):
         xa, xb = ends[k][0], ends[k + 1][0]
         y = ends[k][2] if k % 2 == 0 else ends[k][1]
@@ -249,9 +240,9 @@ def res_hpo(cell, x0, y0, w, lengths, gap=1.0):
 
 
 def mim(cell, x0, y0, w, l):
-    """MIM capacitor (cap_mim_m3_1): capm w by l with its lower left at
-    (x0, y0). The top plate (met4) covers the capm less 0.195 um, the bottom
-    plate (met3) reaches 0.2 um past it."""
+    """cap_mim_m3_1 with its capm w by l from (x0, y0). The met4 top plate
+    is drawn 0.195 um inside the capm and the met3 bottom plate 0.2 um
+    outside it."""
     rect(cell, "met3", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
     rect(cell, "capm", x0, y0, x0 + w, y0 + l)
     rect(cell, "met4", x0 + 0.195, y0 + 0.195, x0 + w - 0.195, y0 + l - 0.195)
@@ -272,7 +263,8 @@ def _kit():
 
 
 def kit_cell(lib, name):
-    """The kit's standard cell, added to lib once, with its li1 pin boxes."""
+    """Kit standard cell, added to lib once. Returns the cell, its li1 pin
+    boxes by pin name and its size."""
     kit = _kit()
     cell = next(c for c in kit["gds"].cells if c.name == name)
     if cell.name not in [c.name for c in lib.cells]:

@@ -1,4 +1,4 @@
-"""Layout of core_tail, the tail mirror with C_big and the band switch of C_S: writes build/tail/core_tail.gds."""
+"""Layout of core_tail, the tail mirror with C_big, and C_S with its band switch."""
 import os
 import sys
 
@@ -7,12 +7,12 @@ import gdstk
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from parts import cuts, kit_cell, label, mim, mos, rect, res_hpo, via  # noqa: E402
 
-YB, YA = 3.0, 8.6      # lower and upper transistor rows
-YC = 13.0              # bottom edge of the capacitors
+YB, YA = 3.0, 8.6      # transistor rows
+YC = 13.0              # capacitor bottom edge
 TOP, RIGHT = 48.0, 156.1
 
-# XMS units among the 50 two-finger mirror units, the rest are XMB. Both counts
-# are odd, so unit 24 has no partner and the two centroids are 0.08 um apart.
+# XMS takes these 15 of the 50 two-finger mirror units and XMB the rest. Both
+# counts are odd, so unit 24 has no partner and the centroids are 0.08 um apart.
 S_UNITS = {0, 4, 7, 11, 14, 18, 21, 24} | {49 - k for k in (0, 4, 7, 11, 14, 18, 21)}
 
 
@@ -48,7 +48,7 @@ def draw(lib):
     lib.add(cell)
     ports = {}
 
-    # capacitors: C_S under S, C_big under T
+    # C_S and C_big
     for x, y, size in ((5.3, 0.0, 24.6), (34.4, 14.6, 16.4), (63.9, 0.0, 30.0),
                        (94.9, 0.0, 30.0), (125.9, 0.0, 30.0)):
         mim(cell, x, YC + y, size, size)
@@ -64,7 +64,7 @@ def draw(lib):
     via(cell, "met3", "met4", 66.0, 45.4, 78.0, TOP)
     pin(cell, ports, "T", 66.0, 45.4, 78.0, TOP)
 
-    # XMSB, two rows of 60 fingers right under C_S
+    # XMSB under C_S, 2 x 60 fingers
     for y in (YB, YA):
         lines, (x0, x1), _ = mos(cell, 0.5, y, "n", 2.0, 0.15, ["SBANDB"] * 60,
                                  ["VSS", "SX"] * 30 + ["VSS"])
@@ -81,11 +81,11 @@ def draw(lib):
         via(cell, "met3", "met4", x, YA + 1.2, x + 2.0, YA + 2.0)
         rect(cell, "met4", x, YB + 1.2, x + 2.0, YA + 2.0)
 
-    # VSS on the left: plane under XMSB, column up to the plate of XCSF
+    # left VSS plane and column
     rect(cell, "met3", 0.0, 0.0, 33.3, YB + 0.8)
     rect(cell, "met3", 31.3, 0.0, 33.3, YC)
 
-    # XRSB between the SX line of the lower XMSB row and the VIDLE pin
+    # XRSB from SX to VIDLE
     sx_end, idle_end, _ = res_hpo(cell, 35.0, YB, 0.35, [7.5] * 4)
     rect(cell, "met2", x1, YB + 1.4, sx_end[0] + 0.16, YB + 1.8)
     via(cell, "met1", "met2", sx_end[0] - 0.16, YB + 1.4, sx_end[0] + 0.16, YB + 1.8)
@@ -94,7 +94,7 @@ def draw(lib):
     rect(cell, "met3", 34.6, 0.0, 35.4, YB + 0.65)
     pin(cell, ports, "VIDLE", 34.2, 0.0, 35.8, 2.5)
 
-    # XISB1 is the kit inverter, with a tap cell at each end of its row
+    # XISB1 between tap cells
     xi, yi = 41.0, 0.5
     tap, _, (tap_w, _) = kit_cell(lib, "sky130_fd_sc_hd__tapvpwrvgnd_1")
     inv, inv_pins, (inv_w, _) = kit_cell(lib, "sky130_fd_sc_hd__inv_1")
@@ -112,7 +112,7 @@ def draw(lib):
     via(cell, "met1", "met2", yx0, yi + 1.6, yx1, yi + 1.93)
     rect(cell, "met2", yx0, yi + 1.6, 45.4, yi + 1.93)
 
-    # inverter rails: VGND to the VSS column, VPWR down to the SVDD pin
+    # inverter rails
     rect(cell, "met1", 31.5, yi - 0.24, xi, yi + 0.24)
     via(cell, "met1", "met3", 31.5, yi - 0.24, 33.1, yi + 0.24)
     xr = xi + tap_w + inv_w
@@ -120,18 +120,18 @@ def draw(lib):
     rect(cell, "met3", 42.3, 0.0, 44.3, yi + 2.96)
     pin(cell, ports, "SVDD", 42.3, 0.0, 44.3, 2.5)
 
-    # BAND to the inverter input and XRSB
+    # BAND to the inverter
     rect(cell, "met2", 37.4, 1.5, ax0 - 0.16, 1.9)
     via(cell, "met2", "met3", 37.4, 1.5, 38.8, 1.9)
     pin(cell, ports, "BAND", 37.4, 0.0, 39.4, 2.5)
 
-    # SBANDB bus from the inverter to both XMSB rows and to XMSW
+    # SBANDB bus
     rect(cell, "met1", 45.0, yi + 1.6, 45.4, YA + 3.92)
     via(cell, "met1", "met2", 45.0, yi + 1.6, 45.4, yi + 1.93)
     via(cell, "met1", "met2", 45.0, YA + 3.6, 45.4, YA + 3.92)
     rect(cell, "met2", 45.0, YA + 3.6, 95.1, YA + 3.92)
 
-    # XMB and XMS interleaved in one row, a dummy at each end
+    # interleaved mirror, end dummies
     sds = ["VSS", "VSS"]
     for k in range(50):
         sds += ["Q" if k in S_UNITS else "P", "VSS"]
@@ -143,15 +143,15 @@ def draw(lib):
     strap(cell, mx0, mx1, YB + 1.6, YB + 2.0)
     assert lines["Q"][1] <= YB + 1.2 and lines["P"][0] >= YB + 1.6
 
-    # VSS on the right: plane under the mirror, column up to the plate of XCB3
+    # right VSS plane and column
     rect(cell, "met3", 63.6, 0.0, RIGHT, YB + 0.4)
     rect(cell, "met3", 150.5, 0.0, RIGHT, YC)
     pin(cell, ports, "VSS", 100.0, 0.0, 112.0, 2.5)
 
-    # VG from its pin to the mirror gates
+    # VG to the mirror gates
     gate_pin(cell, ports, "VG", 60.6, lines["VG"], mx0)
 
-    # XMPD under XCB, drains up to the T plate on met4
+    # XMPD, drains up to T
     lines, (px0, px1), _ = mos(cell, 64.0, YA, "n", 2.0, 0.15, ["PU"] * 60, ["P", "T"] * 30 + ["P"])
     tie(cell, px0, px1, YA)
     strap(cell, px0, px1, YA, YA + 0.8)
@@ -160,7 +160,7 @@ def draw(lib):
     rect(cell, "met4", px0, YA + 1.2, 93.7, YC + 0.4)
     gate_pin(cell, ports, "PU", 56.5, lines["PU"], px0)
 
-    # XMSW beside it; Q goes down to the mirror on met4
+    # XMSW, Q down to the mirror
     lines, (wx0, wx1), _ = mos(cell, 94.6, YA, "n", 2.0, 0.15, ["SBANDB"] * 20, ["P", "Q"] * 10 + ["P"])
     tie(cell, wx0, wx1, YA)
     strap(cell, wx0, wx1, YA, YA + 0.8)
@@ -174,11 +174,12 @@ def draw(lib):
         via(cell, "met3", "met4", x, YA + 1.2, x + 1.0, YA + 2.0)
         rect(cell, "met4", x, YB + 0.8, x + 1.0, YA + 2.0)
 
-    # P plane from XMPD and XMSW down to the mirror drains; it stops short of
-    # the met3 jumper that mos() draws past the mirror to tie the dummy gates
+    # P plane to the mirror drains
+    # The plane ends at the mirror's right edge to stay clear of the met3
+    # jumper that mos() draws there for the dummy gates.
     rect(cell, "met3", 64.0, YB + 1.6, mx1, YA + 0.8)
 
-    # bodies of the upper right row go to the VSS column under the P plane
+    # upper right bodies to VSS
     rect(cell, "met2", px0, YA - 0.665, 152.0, YA - 0.345)
     via(cell, "met2", "met3", 151.0, YA - 0.705, 152.0, YA - 0.305)
     return cell, ports

@@ -1,10 +1,4 @@
-"""Layout of vco_core: writes build/gds/vco_core.gds.
-
-The tank column (pair, varactors, coupling MIMs, switched bank) is mirror
-symmetric about x = 0, with the tail and the varactor bias under it. The
-kit's standard cells are placed as kit cells with tap cells at their row ends
-(layout/bank.py, tail.py and varbias.py), not redrawn.
-"""
+"""Layout of vco_core, the tank column over the tail, varactor bias and switch levels."""
 import os
 import sys
 
@@ -14,9 +8,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from parts import drop, g, label, mim, mos, rect  # noqa: E402
 
 PAIR_ROWS = 3
-PAIR_UNITS = 50          # two-finger units a row, half XM1 and half XM2
+PAIR_UNITS = 50          # two-finger units per row, 25 each of XM1 and XM2
 VAR_ROWS = 5
-VAR_FINGERS = 54         # 5 x 54 = 270 fingers of each varactor
+VAR_FINGERS = 54         # 270 fingers per varactor in five rows
 CV = 31.8                # coupling MIM side
 CV_GAP = 2.0
 
@@ -36,13 +30,13 @@ def body_to(cell, y, x_from, x_to):
 
 
 def pair_row(k):
-    """Gates and diffusions of one pair row: ABBA units, B A A B on odd rows."""
-    a = (["TANKN"] * 2, ["TANKP", "S"])     # XM1: gate TANKN, drain TANKP
+    """Gates and diffusions of one pair row, ABBA units and BAAB on odd rows."""
+    a = (["TANKN"] * 2, ["TANKP", "S"])     # XM1, gate TANKN, drain TANKP
     b = (["TANKP"] * 2, ["TANKN", "S"])     # XM2
     units = ([a, b, b, a] * PAIR_UNITS)[:PAIR_UNITS]
     if k % 2:
         units = [b if u is a else a for u in units]
-    gates, sds = ["S"], ["S", "S"]          # dummy finger at each end, shorted
+    gates, sds = ["S"], ["S", "S"]          # shorted end dummies
     for ug, (drain, source) in units:
         gates += ug
         sds += [drain, source]
@@ -50,9 +44,8 @@ def pair_row(k):
 
 
 def draw_tank(cell, y0):
-    """Pair, varactors and their coupling MIMs, mirror-symmetric about x = 0.
-
-    Returns the y of the top of the coupling MIMs and the spine x positions.
+    """Pair rows and their met3 spines, centred on x = 0. Returns the spines
+    as {name: (x, y0, y1)} and the pair's top y.
     """
     spines = {}
 
@@ -60,8 +53,8 @@ def draw_tank(cell, y0):
     gates, sds = pair_row(0)
     width = len(gates) * 0.15 + (len(gates) + 1) * 0.33
     x0, x1 = -width / 2, width / 2
-    # the row joins its gate and diffusion lines with jumpers within 2.4 um
-    # of its right end, so the spines stand clear of that on both sides
+    # The spines stand 3.2 um or more off both ends of the rows to clear the
+    # jumpers that mos() draws within 2.4 um of the right end.
     sp = {"TANKP": x0 - 3.2, "TANKN": x1 + 3.2, "SL": x0 - 4.4, "SR": x1 + 4.4,
           "VSSL": x0 - 5.6, "VSSR": x1 + 5.6}
     y = y0
@@ -84,7 +77,7 @@ def draw_tank(cell, y0):
 
 def draw_varactors(cell, y0):
     """XMVP and XMVN as mirrored blocks of rows, VTUNE joined on the centre
-    line. Returns the top y and the spine x of GP/GN and of VSS per side."""
+    line. Returns the top y and the x of the blocks' outer edge."""
     width = VAR_FINGERS * 0.5 + (VAR_FINGERS + 1) * 0.33
     inner = 4.0
     y = y0
@@ -105,10 +98,14 @@ def draw_varactors(cell, y0):
         y += 5.0
     top = y - 5.0 + 3.2
     edge = inner + width
+
+    # gate and body spines
     for sign in (-1, 1):
         for dx in (1.0, 2.2):
             x = sign * (edge + dx)
             rect(cell, "met3", x - 0.3, y0 - 1.0, x + 0.3, top)
+
+    # VTUNE channel
     rect(cell, "met3", -0.3, y0 - 1.0, 0.3, top)
     for k in range(VAR_ROWS):
         a, b = vtune[k]
@@ -117,9 +114,9 @@ def draw_varactors(cell, y0):
 
 
 def draw_couplers(cell, y0):
-    """Four coupling MIMs a side in 2 x 2 blocks over the varactors. The
-    bottom plates of a side share one met3 plate (GP or GN), the top plates
-    are tied by a met5 plate (TANKP or TANKN) through via4."""
+    """Four coupling MIMs a side in 2 x 2 blocks over the varactors, bottom
+    plates on one met3 plate (GP, GN) and top plates on one met5 plate
+    (TANKP, TANKN). Returns the met5 plates by net."""
     from parts import cuts
     span = 2 * CV + CV_GAP
     blocks = {}
@@ -157,7 +154,7 @@ def draw(lib):
     cell = lib.new_cell("vco_core")
     ports = {}
 
-    # tank column: pair, varactors, coupling MIMs, switched bank (flipped)
+    # tank column, bank flipped
     spines, pair_top = draw_tank(cell, 0.0)
     var_y = pair_top + 5.0
     var_top, edge = draw_varactors(cell, var_y)
@@ -169,8 +166,7 @@ def draw(lib):
     cell.add(gdstk.Reference(bank, (0, bank_top), x_reflection=True))
     bank_pins = placed(bank_ports, 0, bank_top, flip=True)
 
-    # tank nodes: met5 from the pair spines to the coupler plates and up
-    # over the bank's straps to the top edge
+    # TANKP and TANKN on met5
     top = bank_top + 7.1
     for net, sign in (("TANKP", -1), ("TANKN", 1)):
         x = spines[net][0]
@@ -180,23 +176,26 @@ def draw(lib):
         xa, xb = sorted((sign * bank_layout.BAR[0], sign * bank_layout.BAR[1]))
         strap_y0 = cv_top + 4.0
         rect(cell, "met5", xa, cv_top - 1.0, xb, top)
-        # via4 only where no bank MIM lies under the strap: Magic keeps a
-        # via4 and a MIM contact on one plane and clips one against the other
+        # Via4 is placed only where no bank MIM lies under the strap, because
+        # Magic keeps via4 and the MIM contact on one plane and clips one
+        # against the other.
         cuts(cell, "via4", xa, strap_y0 + 0.5, xb, strap_y0 + 12.0)
         ports[net] = ("met5", xa, top - 3.0, xb, top)
 
-    # varactor gates to the coupler plates, VTUNE up the centre channel
+    # varactor gates and VTUNE
     for sign in (-1, 1):
         x = sign * (edge + 1.0)
         rect(cell, "met3", x - 0.3, var_top - 0.5, x + 0.3, cv_y + 0.5)
     rect(cell, "met3", -0.3, var_top - 0.5, 0.3, cv_top + 2.6)
 
-    # tail under the pair; S joins both pair spines, S and T leave on met5
+    # tail under the pair
     tail, tail_ports = tail_layout.draw(lib)
     (tx0, ty0), (tx1, ty1) = tail.bounding_box()
     tail_dx, tail_dy = -(tx0 + tx1) / 2, -9.0 - ty1
     cell.add(gdstk.Reference(tail, (tail_dx, tail_dy)))
     tail_pins = placed(tail_ports, tail_dx, tail_dy)
+
+    # S to both pair spines
     for side in ("SL", "SR"):
         x = spines[side][0]
         rect(cell, "met3", x - 0.3, -3.0, x + 0.3, 0.0)
@@ -205,7 +204,7 @@ def draw(lib):
     _, px0, py0, px1, py1 = tail_pins["S"]
     rect(cell, "met3", max(px0, sl - 0.3), py1 - 0.5, px1, -2.2)
 
-    # varactor reference and gate paths under the tail, centred
+    # varactor bias under the tail
     vb, vb_ports = varbias_layout.draw(lib)
     (vx0, vy0), (vx1, vy1) = vb.bounding_box()
     vb_dx = -(vx0 + vx1) / 2
@@ -214,12 +213,14 @@ def draw(lib):
     vb_pins = placed(vb_ports, vb_dx, vb_dy)
     bottom = vb_dy + vy0 - 12.6
 
-    # switch levels right of the reference, REF over to them on met4
+    # switch levels, right of varbias
     lv, lv_ports = levels_layout.draw(lib)
     (lx0, ly0), (lx1, ly1) = lv.bounding_box()
     lv_dx, lv_dy = vx1 + vb_dx + 2.0 - lx0, vy0 + vb_dy - ly0
     cell.add(gdstk.Reference(lv, (lv_dx, lv_dy)))
     lv_pins = placed(lv_ports, lv_dx, lv_dy)
+
+    # REF over on met4
     _, rx0, ry0, rx1, ry1 = vb_pins["REF"]
     _, fx0, fy0, fx1, fy1 = lv_pins["REF"]
     yr = ry1 - 1.0
@@ -227,7 +228,7 @@ def draw(lib):
     rect(cell, "met4", (rx0 + rx1) / 2 - 0.3, yr - 0.3, fx1, yr + 0.3)
     rect(cell, "met4", fx0, fy0, fx1, yr + 0.3)
 
-    # side lines on met5, joined by met4 bars to the blocks' pins
+    # met5 side lines
     left = -(max(edge + 2.5, 86.0) + 4.0)
     lines = {"BAND": left, "VTUNE": left - 3.2, "VG": left - 6.4, "VGD": left - 9.6,
              "PU": left - 12.8, "VDDA": -left, "VSS": -left + 4.0, "VIDLE": -left + 7.6,
@@ -249,6 +250,7 @@ def draw(lib):
         rect(cell, "met4", xc, y - 0.4, lines[net], y + 0.4)
         drop(cell, lines[net], y, "met4", "met5")
 
+    # block pins to side lines
     ybar = ty0 + tail_dy
     for k, net in enumerate(("BAND", "SVDD", "PU", "VG", "VSS", "VIDLE")):
         bar(net, tail_pins[net], ybar - 1.2 - 1.5 * k)
@@ -264,7 +266,7 @@ def draw(lib):
         rect(cell, "met3", x0, bottom, x1, y1)
         ports[net] = ("met3", x0, bottom, x1, bottom + 2.0)
 
-    # bank controls and supplies at the top edge
+    # bank pins, top edge
     for k, net in enumerate(("BAND", "SVDD", "VSS", "VIDLE")):
         bar(net, bank_pins[net], bank_top + 1.2 + 1.6 * k)
     for net in ("TRIM0", "TRIM1"):
@@ -272,10 +274,10 @@ def draw(lib):
         rect(cell, "met3", x0, y0, x1, top)
         ports[net] = ("met3", x0, top - 2.0, x1, top)
 
-    # VTUNE from the centre channel to its side line
+    # VTUNE to its side line
     bar("VTUNE", ("met3", -0.3, var_top, 0.3, cv_top + 2.6), cv_top + 2.0)
 
-    # gate reference up the sides to the varactor gate spines
+    # gate lines up the sides
     for net, sign in (("GP", -1), ("GN", 1)):
         _, x0, y0, x1, y1 = vb_pins[net]
         xc = (x0 + x1) / 2
@@ -288,7 +290,7 @@ def draw(lib):
         rect(cell, "met3", xr, 15.4, xs, 16.2)
         rect(cell, "met3", xs - 0.3, 15.4, xs + 0.3, var_y)
 
-    # VSS: pair and varactor body spines to a met4 bar, out to the side line
+    # VSS body spines
     for side in ("VSSL", "VSSR"):
         x = spines[side][0]
         rect(cell, "met3", x - 0.3, pair_top - 1.0, x + 0.3, 17.8)
@@ -300,7 +302,7 @@ def draw(lib):
     rect(cell, "met4", -(edge + 2.2), 17.0, lines["VSS"], 17.8)
     drop(cell, lines["VSS"], 17.4, "met4", "met5")
 
-    # S and T leave on met4 at the left edge
+    # S and T on met4
     edge_x = lines["PU"] - 1.5
     drop(cell, -25.0, -3.8, "met3", "met4")
     rect(cell, "met4", edge_x, -4.6, -25.0, -3.0)
