@@ -2,7 +2,7 @@ Core alone: S-node resonance against twice the tank resonance
 .include blocks/ind_diff.spice
 .include blocks/ind_tail.spice
 
-* supplies and controls: running, code 1, mid tuning
+* supplies and controls, code 1, mid tuning
 VSUP vdda 0 {vdd}
 VPU pu 0 {vdd}
 VFC fc 0 0
@@ -12,29 +12,31 @@ VTRIM1 trim1 0 0
 VTRIM0 trim0 0 {vdd}
 VVTUNE vtune 0 {vdd/2}
 
-* VG and VGD from one mirror unit carrying IREF, as in the bias block
+* VG and VGD from one mirror unit
 IREF vdda vg 100u
 XMD vg vg 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=0.58 pd=6.3 ps=6.3
 
+* tank and core
 XLD tankp tankn vdda ind_diff
 XCORE tankp tankn s t vg vg pu fc hold band trim0 trim1 vtune vdda 0 vco_core
 XLT s t ind_tail
 
-* test currents: differential into the tank, common into S
+* test currents into the tank and S
 ITANK tankn tankp dc 0 ac 1
 IS 0 s dc 0 ac 0
 
 .control
+* tank resonance
 ac lin 241 1.8e9 4.2e9
 let ytank = 1/(v(tankp) - v(tankn))
 let yim = imag(ytank)
 meas ac f0 when yim=0
 set f0_value = "$&f0"
 
-* S node with the core powered down
-* While the pair switches, its sources see only the filter, and the filter has to
-* peak at 2 f0 there to hold the summed current steady. The biased pair adds about
-* 35 mS and an inductive path through the tank to S, which reads 20% high.
+* S node, core powered down
+* A switching pair's sources see only the filter, which must peak at 2 f0 there to
+* hold the summed current steady. A biased pair would add about 35 mS and an
+* inductive path through the tank to S, which would then read 20% high.
 alter VPU dc=0
 alter ITANK acmag=0
 alter IS acmag=1

@@ -1,4 +1,4 @@
-* divider_load: clock input of a CML divide-by-2 latch (bench fixture)
+* Clock input of a CML divide-by-2 latch, as a bench load
 .subckt divider_load CLKP CLKN VDDF VSSF
 
 * tail bias
@@ -22,9 +22,9 @@ xmh2 q qn hold VSSF sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.74 pd=9
 xrq1 VDDF q VSSF sky130_fd_pr__res_high_po w=1.41 l=1.2  $ about 560 ohm, 0.45 V swing at 0.8 mA
 xrq2 VDDF qn VSSF sky130_fd_pr__res_high_po w=1.41 l=1.2
 
-* Hold the data input in one static state (d at VDDF, db a quarter of VDDF
-* lower) so that the latch always resolves the same way. The clock pair's
-* drains then swing as in the divider, without a second latch.
+* static data input
+* With d at VDDF and db a quarter of VDDF lower, the latch always resolves the same
+* way, and the clock pair's drains swing as in the divider without a second latch.
 xrd1 VDDF db VSSF sky130_fd_pr__res_high_po w=0.69 l=5
 xrd2 db VSSF VSSF sky130_fd_pr__res_high_po w=0.69 l=16
 .ends divider_load

@@ -3,6 +3,7 @@ Power-down: EN low with REFCLK running, current of each IP pin
 .include benches/harness.spice
 .include benches/divider_load.spice
 
+* commands
 VEN en_cmd 0 0
 VCK refclk_cmd 0 PULSE(0 {vddd} 1.7n 0.1n 0.1n 3.1n 6.4n)
 VBAND band_cmd 0 0
@@ -14,6 +15,8 @@ VVTUNE vtune_cmd 0 {vdd/2}
 
 .control
 tran 20p 200n
+
+* pin currents
 meas tran ia avg i(vidda) from=64n to=192n
 meas tran id avg i(viddd) from=64n to=192n
 meas tran ii avg i(viref) from=64n to=192n

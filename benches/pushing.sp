@@ -3,7 +3,7 @@ Pushing: frequency against VDDA, slow and as a step after READY
 .include benches/harness.spice
 .include benches/divider_load.spice
 
-* the kick run starts with EN low, the slow runs with EN already high
+* run parameters
 .param en_start=0
 .param seq_done=0
 .param gp_start=0
@@ -11,7 +11,7 @@ Pushing: frequency against VDDA, slow and as a step after READY
 .csparam vdd_cs={vdd}
 .csparam vddd_cs={vddd}
 
-* commands: nominal trim code 1, VTUNE fixed against VSS
+* commands, code 1, VTUNE held against VSS
 VEN en_cmd 0 PWL(0 {en_start*vddd} 0.1n {en_start*vddd} 0.2n {vddd})
 VCK refclk_cmd 0 PULSE(0 {vddd} 1.7n 0.1n 0.1n 3.1n 6.4n)
 VBAND band_cmd 0 {band*vddd}
@@ -19,28 +19,28 @@ VTRIM1 trim1_cmd 0 0
 VTRIM0 trim0_cmd 0 {vddd}
 VVTUNE vtune_cmd 0 0.9
 
-* 1 mV differential imbalance at t = 0
+* 1 mV differential kick
 .ic v(xdut.tankp)={vdd+0.5m} v(xdut.tankn)={vdd-0.5m}
 
-* sequencer flops of ready_q (x_24_) and fc_done (x_25_)
-* Both latches of each flop are set, in reset for the kick run and done for
-* the slow runs, as in the top deck. A hint on Q alone left FC high in about
-* one operating point in three. A renamed flop shows in the FC and HOLD check.
+* ready_q (x_24_) and fc_done (x_25_) flops
+* Both latches of each flop are set, in reset for the kick run and done for the
+* slow runs, because a hint on Q alone left FC high in about one operating point
+* in three. A renamed flop would show in the FC and HOLD check at the end.
 .ic v(xdut.xseq.x_24_.a_543_47#)={vddd*(1-seq_done)} v(xdut.xseq.x_24_.a_761_289#)={vddd*seq_done}
 .ic v(xdut.xseq.x_24_.a_1108_47#)={vddd*seq_done} v(xdut.xseq.x_24_.a_1283_21#)={vddd*(1-seq_done)}
 .ic v(xdut.xseq.x_25_.a_543_47#)={vddd*(1-seq_done)} v(xdut.xseq.x_25_.a_761_289#)={vddd*seq_done}
 .ic v(xdut.xseq.x_25_.a_1108_47#)={vddd*seq_done} v(xdut.xseq.x_25_.a_1283_21#)={vddd*(1-seq_done)}
 
-* varactor gates, from an operating point or offset for the swing
+* varactor gate start, set by each run
 .ic v(xdut.xcore.xbank_gp)={gp_start} v(xdut.xcore.xbank_gn)={gn_start}
 
 .save v(xdut.tankp) v(xdut.tankn) v(xdut.fc) v(xdut.hold) v(ready) v(vdda)
 .save v(xdut.xcore.xbank_gp) v(xdut.xcore.xbank_gn) v(xdut.xcore.xbank_vb)
 
 .control
-* The varactor gates drift as they rectify the swing. The slow runs start
-* them where they sit while oscillating, and the kick is read from three
-* equal windows, so that what drift is left cancels.
+* The varactor gates drift as they rectify the swing. The slow runs start them
+* where they sit while oscillating, and the kick is read from three equal windows
+* so that the drift that is left cancels.
 let cycles = 20
 
 * gates at power-down
@@ -51,7 +51,7 @@ alterparam gp_start=$&gp_pd
 alterparam gn_start=$&gn_pd
 reset
 
-* kick run: VDDA steps by 10 mV at 105 ns, after READY
+* kick run, 10 mV step at 105 ns
 let vstep = vdd_cs + 0.01
 alter @vsupa[pwl] = [ 0 $&vdd_cs 105n $&vdd_cs 105.05n $&vstep ]
 tran 5p 116n
@@ -68,7 +68,7 @@ let fbefore1 = cycles/(ta1 - ta0)
 let fbefore2 = cycles/(tb1 - tb0)
 let fafter = cycles/(tc1 - tc0)
 
-* READY must come before the first window, and window B must end before the step.
+* kick figure
 let kick_valid = 0
 if ready_at < 85e-9
   if tb1 < 105e-9
@@ -82,7 +82,7 @@ else
   echo "pushing: READY after 85 ns or window B past the step, no kick figure"
 end
 
-* slow runs at VDDA 25 mV below and above vdd
+* slow runs, VDDA 25 mV either side
 alterparam en_start=1
 alterparam seq_done=1
 set control_max = 0
@@ -99,7 +99,7 @@ foreach step -0.025 0.025
   alterparam gp_start=$&gp_on
   alterparam gn_start=$&gn_on
 
-  * offset pass: the swing is full within 5 ns, so 12 cycles from 5 ns give the gates' offset
+  * offset pass, 12 cycles from 5 ns
   reset
   alter vsupa dc = $vsupply
   tran 5p 12n
@@ -141,9 +141,9 @@ foreach step -0.025 0.025
   end
 end
 
-* Both slow runs must keep the fast charge and HOLD off. The tank couples
-* about 0.15 V of ripple onto the HOLD line through the hold switch, so the
-* test is a logic low (a quarter of VDDD), not a quiet line.
+* pushing figure
+* FC and HOLD are tested against a logic low (a quarter of VDDD), because the
+* tank couples about 0.15 V of ripple onto HOLD through the hold switch.
 let control_limit = vddd_cs/4
 if $control_max < control_limit
   let pushing_mhz_per_v = ($fhigh - $flow)/($vdda_high - $vdda_low)/1e6

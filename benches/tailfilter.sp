@@ -3,34 +3,35 @@ Tail filter: S-node resonance against twice the tank resonance
 .include benches/harness.spice
 .include benches/divider_load.spice
 
-* operating point with EN high and FC low, code 1, mid tuning
+* EN high, code 1, mid tuning
 VEN en_cmd 0 {vddd}
 VCK refclk_cmd 0 0
 VBAND band_cmd 0 {band*vddd}
 VTRIM1 trim1_cmd 0 0
 VTRIM0 trim0_cmd 0 {vddd}
 VVTUNE vtune_cmd 0 {vdd/2}
-* sequencer done: both latches of the ready_q (x_24_) and fc_done (x_25_) flops, as in the top deck
+* sequencer done, ready_q (x_24_) and fc_done (x_25_)
 .nodeset v(xdut.xseq.x_24_.a_543_47#)=0 v(xdut.xseq.x_24_.a_761_289#)={vddd}
 .nodeset v(xdut.xseq.x_24_.a_1108_47#)={vddd} v(xdut.xseq.x_24_.a_1283_21#)=0
 .nodeset v(xdut.xseq.x_25_.a_543_47#)=0 v(xdut.xseq.x_25_.a_761_289#)={vddd}
 .nodeset v(xdut.xseq.x_25_.a_1108_47#)={vddd} v(xdut.xseq.x_25_.a_1283_21#)=0
 
-* test currents: differential into the tank, common into S
+* test currents into the tank and S
 ITANK xdut.tankn xdut.tankp dc 0 ac 1
 IS 0 xdut.s dc 0 ac 0
 
 .control
+* tank resonance
 ac lin 241 1.8e9 4.2e9
 let ytank = 1/(v(xdut.tankp) - v(xdut.tankn))
 let yim = imag(ytank)
 meas ac f0 when yim=0
 set f0_value = "$&f0"
 
-* S node with the core powered down
-* While the pair switches, its sources see only the filter, and the filter has to
-* peak at 2 f0 there to hold the summed current steady. The biased pair adds about
-* 35 mS and an inductive path through the tank to S, which reads 20% high.
+* S node, core powered down
+* A switching pair's sources see only the filter, which must peak at 2 f0 there to
+* hold the summed current steady. A biased pair would add about 35 mS and an
+* inductive path through the tank to S, which would then read 20% high.
 alter VEN dc=0
 alter ITANK acmag=0
 alter IS acmag=1

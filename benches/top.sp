@@ -3,7 +3,7 @@ Top: start-up from EN with the sequencer, then the settled oscillator
 .include benches/harness.spice
 .include benches/divider_load.spice
 
-* run 1 starts with EN low, the offset pass and the settled run with EN already high
+* run parameters
 .param en_start=0
 .param seq_done=0
 .param gp_start=0
@@ -14,7 +14,7 @@ Top: start-up from EN with the sequencer, then the settled oscillator
 .csparam settled_stop={settled_ns*1n}
 .csparam fcentre={band ? 3125e6 : 2500e6}
 
-* commands: nominal trim code 1, mid tuning
+* commands, code 1, mid tuning
 VEN en_cmd 0 PWL(0 {en_start*vddd} 0.1n {en_start*vddd} 0.2n {vddd})
 VCK refclk_cmd 0 PULSE(0 {vddd} 1.7n 0.1n 0.1n 3.1n 6.4n)
 VBAND band_cmd 0 {band*vddd}
@@ -22,13 +22,13 @@ VTRIM1 trim1_cmd 0 0
 VTRIM0 trim0_cmd 0 {vddd}
 VVTUNE vtune_cmd 0 {vdd/2}
 
-* 1 mV differential imbalance at t = 0
+* 1 mV differential kick
 .ic v(xdut.tankp)={vdd+0.5m} v(xdut.tankn)={vdd-0.5m}
 
-* sequencer flops of ready_q (x_24_) and fc_done (x_25_)
-* A .nodeset on their outputs did not hold in every mismatch sample, so both latches of each
-* flop are set: in reset for run 1, with READY high and FC and HOLD low for the settled runs.
-* The instance names come from synthesis, and tests/test_top_deck.py checks them against
+* ready_q (x_24_) and fc_done (x_25_) flops
+* Both latches of each flop are set, in reset for run 1 and done (READY high, FC and HOLD low)
+* for the later runs, because a .nodeset on the outputs did not hold in every mismatch sample.
+* Synthesis names the instances, so tests/test_top_deck.py checks them against
 * build/seq/vco_seq.spice.
 .ic v(xdut.xseq.x_24_.a_543_47#)={vddd*(1-seq_done)} v(xdut.xseq.x_24_.a_761_289#)={vddd*seq_done}
 .ic v(xdut.xseq.x_24_.a_1108_47#)={vddd*seq_done} v(xdut.xseq.x_24_.a_1283_21#)={vddd*(1-seq_done)}
@@ -36,9 +36,9 @@ VVTUNE vtune_cmd 0 {vdd/2}
 .ic v(xdut.xseq.x_25_.a_1108_47#)={vddd*seq_done} v(xdut.xseq.x_25_.a_1283_21#)={vddd*(1-seq_done)}
 
 * varactor gates
-* Run 1 takes them from the power-down operating point, so it starts as without them. The
-* settled run starts them offset by what the offset pass measured, so that their mean sits on
-* VB while oscillating and not 530 ns later.
+* Run 1 starts them at the power-down operating point, as if they were not set. The settled
+* run starts them offset by what the offset pass measured, so that their mean sits on VB while
+* oscillating and not 530 ns later.
 .ic v(xdut.xcore.xbank_gp)={gp_start} v(xdut.xcore.xbank_gn)={gn_start}
 
 .save v(xdut.tankp) v(xdut.tankn) v(outp) v(outn) v(ready) v(xdut.fc) v(xdut.hold) v(xdut.s)
@@ -58,12 +58,12 @@ alterparam gp_start=$&gp_pd
 alterparam gn_start=$&gn_pd
 reset
 
-* run 1: start-up
+* run 1, start-up
 tran 5p $&startup_stop
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 let vready = v(ready)
 wrdata startup.txt vdiff vready
-* the long run (make longrun) keeps the gates and VB as well
+* gate waves in the long run (make longrun)
 if startup_stop > 2e-7
   wrdata wake_gates.txt v(xdut.xcore.xbank_gp) v(xdut.xcore.xbank_gn) v(xdut.xcore.xbank_vb)
 end
@@ -80,7 +80,7 @@ alterparam gp_start=$&gp_on
 alterparam gn_start=$&gn_on
 reset
 
-* offset pass: the swing is full within 5 ns, so 12 whole cycles from 5 ns give the offset
+* offset pass, 12 cycles from 5 ns
 tran 5p 12n
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 meas tran offset_from when vdiff=0 rise=1 td=5n
@@ -109,12 +109,14 @@ let vppd_mv = vppd*1000
 let iddt = i(vidda) + i(viddd) + i(viref)
 meas tran idd avg iddt from=40n to=70n
 let idd_ma = idd*1000
+
+* frequency against the band centre
 meas tran t_first when vdiff=0 rise=1 td=45n
 meas tran t_last when vdiff=0 rise=41 td=45n
 let fosc = 40/(t_last - t_first)
 let fcentre_err_pct = 100*(fosc - fcentre)/fcentre
 
-* gates against the bias, over the cycles of the frequency reading
+* gate offset from VB
 meas tran gp_final avg v(xdut.xcore.xbank_gp) from=$&t_first to=$&t_last
 meas tran gn_final avg v(xdut.xcore.xbank_gn) from=$&t_first to=$&t_last
 let gp_error = abs(gp_final - tran2.vb_bias)
@@ -122,6 +124,7 @@ let gn_error = abs(gn_final - tran2.vb_bias)
 compose gate_errors values $&gp_error $&gn_error
 let gate_offset_mv = 1000*vecmax(gate_errors)
 
+* oxide voltage, varactors, pair and buffer
 let vox_gp = v(xdut.xcore.xbank_gp) - v(vtune)
 let vox_gn = v(xdut.xcore.xbank_gn) - v(vtune)
 let vox_pair = v(xdut.tankp) - v(xdut.s)
@@ -133,8 +136,9 @@ meas tran vox_pr max vox_pair from=40n to=70n
 meas tran vox_pd max vox_gd from=40n to=70n
 meas tran vox_bf max vox_buf from=40n to=70n
 
-* band, trim and C_S switches: gate against each channel node, and the gate
-* against VSS, which is also the pull-downs' and XMSB's source
+* oxide voltage, band, trim and C_S switches
+* Each gate is checked against both channel nodes and against VSS, which is also the
+* source of the pull-downs and of XMSB.
 let vox_sw = 0
 let vox_now = abs(v(xdut.xcore.xbank_bandb) - v(xdut.xcore.xbank_bxp))
 meas tran vox_one max vox_now from=40n to=70n
@@ -173,9 +177,11 @@ meas tran vox_one max v(xdut.xcore.sbandb) from=40n to=70n
 let vox_sw = vox_one gt vox_sw ? vox_one : vox_sw
 compose vox_all values $&vox_vp $&vox_vn $&vox_pr $&vox_pd $&vox_bf $&vox_sw
 let vox_max_v = vecmax(vox_all)
-* conducting pair device at the swing's peak
+* pair headroom at the swing's peak
 let vds_on = (v(xdut.tankp) + v(xdut.tankn))/2 - abs(v(xdut.tankp) - v(xdut.tankn))/2 - v(xdut.s)
 meas tran vds_min_v min vds_on from=40n to=70n
+
+* tail current settling
 let tail_settle_pct = 100*abs(tran1.itail_release - itail_final)/itail_final
 echo "vppd_mv = $&vppd_mv"
 echo "idd_ma = $&idd_ma"

@@ -8,10 +8,11 @@ Varactor DC: one core varactor and its coupling MIMs under the tank's swing
 .options method=trap
 .temp 27
 
-* drive and bias: high band, mid tuning, the gate reference at tt
+* drive and bias, high band, mid tuning, REF at tt
 .param vdd=1.8 f0=3.125g vpeak=0.45 vtune=0.9 vbias=1.24
-* 20p in the runs with VT at AC ground, where the two varactors of the core
-* cancel each other's fundamental on VTUNE
+* capacitance on VT
+* The runs with VT at AC ground use 20p. They stand for the core, where the two
+* varactors cancel each other's fundamental on VTUNE.
 .param cvt=1f
 .param cycles=1500
 .csparam tstep={tstep}
@@ -23,10 +24,10 @@ VTUNE tune 0 {vtune}
 RTUNE tune vt 1k  $ the loop filter's source impedance, as in the top bench
 CVT vt 0 {cvt}
 VBIAS bias 0 {vbias}
-RBIAS bias gate 5k  $ not the core's 0.5 Mohm: the gate's mean settles in 50 ns, not 5 us
+RBIAS bias gate 5k  $ not the core's 0.5 Mohm, so the gate's mean settles in 50 ns and not 5 us
 VBODY body 0 0
 
-* the core's varactor XMVP with its four coupling MIMs
+* varactor XMVP and its coupling MIMs
 XCV1 tank gate sky130_fd_pr__cap_mim_m3_1 W=31.8 L=31.8 mult=1
 XCV2 tank gate sky130_fd_pr__cap_mim_m3_1 W=31.8 L=31.8 mult=1
 XCV3 tank gate sky130_fd_pr__cap_mim_m3_1 W=31.8 L=31.8 mult=1
@@ -43,11 +44,14 @@ set wr_vecnames
 set numdgt=12
 tran $&tstep $&tstop 0 $&tmax
 
-* Currents are averaged by cuyra/varactor_dc.py, because meas avg starts its
-* window at the first time point after from= and, with an AC current of a few
-* mA, misses up to a step of it (tens of nA here).
-* igate: out of the gate through 5 kohm into the bias, itune: supplied by VTUNE,
-* ibody: out of the body into VSS, idrive: supplied by the tank source
+* currents and voltages for cuyra/varactor_dc.py
+* The script averages the currents, because meas avg starts its window at the
+* first time point after from= and, with an AC current of a few mA, misses up to
+* a step of it (tens of nA here). The currents flow as follows:
+*   igate   out of the gate through 5 kohm into the bias
+*   itune   out of VTUNE
+*   ibody   out of the body into VSS
+*   idrive  out of the tank source
 let igate = i(vbias)
 let itune = -i(vtune)
 let ibody = i(vbody)

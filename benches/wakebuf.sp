@@ -3,8 +3,9 @@ Wake-up buffer: closed-loop response from the reference to VB and the gates
 .include benches/harness.spice
 .include benches/divider_load.spice
 
-* EN high with REFCLK stopped; hold_phase 0 holds the sequencer at its start
-* (FC high), 1 one step later (FC done, HOLD high, READY low)
+* EN high, REFCLK stopped
+* hold_phase 0 holds the sequencer at its start (FC high), and 1 holds it one step
+* later (FC done, HOLD high, READY low).
 .param hold_phase=0
 .csparam vddd_cs={vddd}
 VEN en_cmd 0 {vddd}
@@ -14,7 +15,7 @@ VTRIM1 trim1_cmd 0 0
 VTRIM0 trim0_cmd 0 {vddd}
 VVTUNE vtune_cmd 0 {vdd/2}
 
-* ready_q flop (x_24_) in reset, fc_done flop (x_25_) as hold_phase says
+* ready_q (x_24_) in reset, fc_done (x_25_) by hold_phase
 .nodeset v(xdut.xseq.x_24_.a_543_47#)={vddd} v(xdut.xseq.x_24_.a_761_289#)=0
 .nodeset v(xdut.xseq.x_24_.a_1108_47#)=0 v(xdut.xseq.x_24_.a_1283_21#)={vddd}
 .nodeset v(xdut.xseq.x_25_.a_543_47#)={vddd*(1-hold_phase)} v(xdut.xseq.x_25_.a_761_289#)={vddd*hold_phase}
@@ -22,18 +23,20 @@ VVTUNE vtune_cmd 0 {vdd/2}
 
 .nodeset v(xdut.xseq.fc_done)={vddd*hold_phase} v(xdut.xseq.ready_q)=0
 
-* With REFCLK held the flops are latches with two stable states, and the
-* operating point does not always keep the one set above, so FC and HOLD are
-* also forced. A source wins over the sequencer's output buffer if they differ.
+* FC and HOLD are forced as well, because with REFCLK held the flops are latches
+* with two stable states, and the operating point does not always keep the one
+* set above. A source wins over the sequencer's output buffer if they differ.
 VFCF xdut.fc 0 {vddd*(1-hold_phase)}
 VHOLDF xdut.hold 0 {vddd*hold_phase}
 
-* small-signal current into the reference node
+* test current into REF
 IREFAC 0 xdut.xcore.xbank_ref dc 0 ac 10u
 
 .control
 option sparse
 set peak_worst = -100
+
+* gain from REF to VB and DRIVE in each phase
 foreach phase 0 1
   alterparam hold_phase=$phase
   reset
@@ -72,7 +75,7 @@ foreach phase 0 1
   end
 end
 
-* both operating points must be the ones named
+* operating point check
 let states_ok = 0
 if $fc_phase_v > vddd_cs/2
   if $hold_off_v < vddd_cs/4

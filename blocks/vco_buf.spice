@@ -1,16 +1,16 @@
-* vco_buf: CML output buffer, DC coupled to the tank
+* CML output buffer, DC coupled to the tank
 .subckt vco_buf INP INN OUTP OUTN VG PU VDDA VSS
 
 * poly loads
-xrl1 VDDA OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=2.4  $ 184 ohm at ff_hot (209 tt, 242 ss_hot), 2 x 1.78 mA x 184 ohm = 655 mVppd fully switched
+xrl1 VDDA OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=2.4  $ 184 ohm at ff_hot (209 at tt, 242 at ss_hot) gives 655 mVppd fully switched at 1.78 mA
 xrl2 VDDA OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=2.4
 
 * input pair
 xm1 OUTN INP S VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48  $ 45 uA/um and gm/ID 7 at balance, switches fully near 0.4 V differential, cgg 16 fF
 xm2 OUTP INN S VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
-* The power-down switch sits above the mirror, so the mirror's source is on
-* VSS like the reference diode's and the switch drop costs headroom, not current.
+* power-down switch, above the mirror
+* The mirror's source stays on VSS like the diode's, so the switch costs headroom, not current.
 xm3 S PU T VSS sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38  $ keeps T near 0.5 V at ss_cold, so the mirror stays saturated
 
 * tail mirror

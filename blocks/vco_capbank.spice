@@ -1,39 +1,36 @@
-* Band and trim MIM banks with their switches, AC-coupled varactors
+* Switched band and trim banks and the varactors
 .subckt vco_capbank TANKP TANKN BAND TRIM0 TRIM1 VTUNE VGD PU FC HOLD VIDLE SVDD VDDA VSS
 
-* Switch drivers, on SVDD (50 to 70 mV under VDDA while the tail runs), so
-* that an on switch and its pull-down keep their oxide under 1.98 V with the
-* ripple that the channel couples onto the gate.
+* switch drivers
+* They run from SVDD, 50 to 70 mV under VDDA while the tail runs, so that an on
+* switch and its pull-down keep their oxide under 1.98 V with the ripple that the
+* channel couples onto the gate.
 XIB1 BAND VSS VSS SVDD SVDD BANDB sky130_fd_sc_hd__inv_1
 XIT0A TRIM0 VSS VSS SVDD SVDD TRIM0N sky130_fd_sc_hd__inv_1
 XIT0B TRIM0N VSS VSS SVDD SVDD TRIM0G sky130_fd_sc_hd__inv_1
 XIT1A TRIM1 VSS VSS SVDD SVDD TRIM1N sky130_fd_sc_hd__inv_1
 XIT1B TRIM1N VSS VSS SVDD SVDD TRIM1G sky130_fd_sc_hd__inv_1
 
-* No fixed tank capacitor: the drawn core's wiring adds about 0.32 pF
-* differential, which the 0.31 pF MIM here supplied before the layout.
+* The fixed tank capacitor (a 0.31 pF MIM) was taken out, because the drawn
+* core's wiring adds about 0.32 pF differential.
 
-* Idle level of the switch channels, a follower of the varactor reference.
-* An off channel idles here, so the tank swing on it stays above VSS and
-* within 1.98 V of its grounded gate. VIDLE falls to VSS with REF in
+* channel idle level
+* An off channel idles at VIDLE, so the tank swing on it stays above VSS and
+* within 1.98 V of its grounded gate. VIDLE follows REF, so it falls to VSS in
 * power-down and is back within a few ns of REF.
-XMI VDDA REF VIDLE VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=2.9 pd=26 ps=26  $ low threshold puts VIDLE near 0.8 V; sources up to 0.3 mA into the on units
-XRI VIDLE VSS VSS sky130_fd_pr__res_high_po W=0.35 L=11  $ 10 kohm: 60 uA keep the follower stiff while the plates charge
+XMI VDDA REF VIDLE VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=2.9 pd=26 ps=26  $ low threshold puts VIDLE near 0.8 V, sources up to 0.3 mA into the on units
+XRI VIDLE VSS VSS sky130_fd_pr__res_high_po W=0.35 L=11  $ 10 kohm, its 60 uA keep the follower stiff while the plates charge
 XCI VIDLE VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15 mult=1  $ 0.45 pF takes up what the channels couple back through their idle resistors
 
-* Each unit's channel is pulled towards VIDLE through its two idle
-* resistors and, while the switch is on, to VSS by a small NMOS beside it,
-* whose gate shares the switch's.
-
-* band bank, on in the low band: 0.7 pF differential
+* band bank, 0.7 pF, on in the low band
 XCBP TANKP BXP sky130_fd_pr__cap_mim_m3_1 W=26.7 L=26.7 mult=1  $ 1.43 pF per side
 XCBN TANKN BXN sky130_fd_pr__cap_mim_m3_1 W=26.7 L=26.7 mult=1
 XMBS BXP BANDB BXN VSS sky130_fd_pr__nfet_01v8 W=240 L=0.15 nf=120 ad=34.8 as=34.8 pd=419 ps=419  $ Q of 30 with 1.46 pF at 2.5 GHz
-XRBP BXP VIDLE VSS sky130_fd_pr__res_high_po W=0.35 L=15  $ 13.5 kohm: the plates follow VIDLE within 21 ns, well before READY
+XRBP BXP VIDLE VSS sky130_fd_pr__res_high_po W=0.35 L=15  $ idle resistor, 13.5 kohm, so the plates follow VIDLE within 21 ns, well before READY
 XRBN BXN VIDLE VSS sky130_fd_pr__res_high_po W=0.35 L=15
-XMBD BXN BANDB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 0.3 kohm: holds the on channel within 20 mV of VSS
+XMBD BXN BANDB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pull-down of about 0.3 kohm, holds the on channel within 20 mV of VSS
 
-* trim unit 0: 0.145 pF differential
+* trim unit 0, 0.145 pF differential
 XCT0P TANKP T0XP sky130_fd_pr__cap_mim_m3_1 W=12 L=12 mult=1  $ 0.29 pF per side, 3.6% step
 XCT0N TANKN T0XN sky130_fd_pr__cap_mim_m3_1 W=12 L=12 mult=1
 XMT0 T0XP TRIM0G T0XN VSS sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=18 ad=5.2 as=5.2 pd=63 ps=63  $ same R C product as the band switch
@@ -55,8 +52,8 @@ XRT1BP T1BXP VIDLE VSS sky130_fd_pr__res_high_po W=0.35 L=30
 XRT1BN T1BXN VIDLE VSS sky130_fd_pr__res_high_po W=0.35 L=30
 XMT1BD T1BXP TRIM1G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as XMBD, on the P plate so that the extraction tells the two trim 1 units apart
 
-* varactors, coupled through 4x their largest capacitance
-XCVP TANKP GP sky130_fd_pr__cap_mim_m3_1 W=31.8 L=31.8 mult=1  $ 8.1 pF: four MIM per side
+* AC-coupled varactors
+XCVP TANKP GP sky130_fd_pr__cap_mim_m3_1 W=31.8 L=31.8 mult=1  $ 8.1 pF in four plates per side, about 3.5 x the varactor's 2.3 pF
 XCVP2 TANKP GP sky130_fd_pr__cap_mim_m3_1 W=31.8 L=31.8 mult=1
 XCVP3 TANKP GP sky130_fd_pr__cap_mim_m3_1 W=31.8 L=31.8 mult=1
 XCVP4 TANKP GP sky130_fd_pr__cap_mim_m3_1 W=31.8 L=31.8 mult=1

@@ -1,4 +1,4 @@
-* VCO top level: block wiring and estimated wire loads
+* VCO top level
 .include build/seq/vco_seq.spice
 .subckt vco_top VDDA VDDD VSS EN REFCLK IREF BAND TRIM1 TRIM0 VTUNE OUTP OUTN READY
 XLD TANKP TANKN VDDA ind_diff
@@ -8,8 +8,8 @@ XBUF TANKP TANKN OUTP OUTN VG PU VDDA VSS vco_buf
 XBIAS IREF VG VGD FC HOLD PU VDDA VSS vco_bias
 XSEQ REFCLK EN PU FC HOLD READY VDDD VSS vco_seq
 
-* wire load estimates, 0.1 fF/um of metal 3 to 5 over the routes between the blocks
-* (the drawn core's own wiring comes with its extraction)
+* wire loads between blocks, 0.1 fF/um of metal 3 to 5
+* The drawn core's own wiring comes with its extraction.
 CWTP TANKP VSS 12f
 CWTN TANKN VSS 12f
 CWS S VSS 8f

@@ -1,8 +1,7 @@
-// Wake-up sequencer of the VCO. PU follows EN through one buffer, and FC rises with EN.
-// Once EN has passed a two-stage synchroniser, a counter runs on REFCLK, FC falls after
-// FC_CYCLES, HOLD is high from FC's fall until READY rises after READY_CYCLES. EN low
-// resets every flop asynchronously and gates REFCLK at the first gate, so nothing toggles
-// in power-down.
+// Wake-up sequencer of the VCO. PU follows EN through a buffer, and FC rises with EN.
+// Once EN has passed a two-stage synchroniser, a counter on REFCLK drops FC after FC_CYCLES
+// and raises READY after READY_CYCLES, with HOLD high in between. EN low resets the flops
+// asynchronously and gates REFCLK at the first gate, so nothing toggles in power-down.
 
 module vco_seq #(
     parameter int unsigned FC_CYCLES    = 3,
@@ -28,26 +27,26 @@ module vco_seq #(
     logic hold_next;
 
     // PU driver
-    // buf_16 is kept as an instance because synthesis would turn PU = EN into a wire. It drives
-    // the analog power-up switches (about 1 pF).
+    // The buf_16 is instantiated because synthesis would turn PU = EN into a wire, and PU
+    // drives about 1 pF of analog power-up switches.
     sky130_fd_sc_hd__buf_16 pu_driver (
         .A(EN),
         .X(PU)
     );
 
     // Clock gate
-    // REFCLK goes to pin A, whose NMOS sits next to Y, and EN to pin B, whose NMOS sits at VGND.
-    // With EN low the B device is off and Y is held high by the B PMOS, so REFCLK only moves its
-    // own gates between two static nodes and no internal node toggles.
+    // REFCLK goes to pin A, whose NMOS is next to Y, and EN to pin B, whose NMOS is at VGND.
+    // With EN low the B NMOS is off and the B PMOS holds Y high, so REFCLK moves only its own
+    // gates between two static nodes and no internal node toggles.
     sky130_fd_sc_hd__nand2_2 clock_gate (
         .A(REFCLK),
         .B(EN),
         .Y(clock_n)
     );
 
-    // The flops take the rising edge of clock_n, which is the falling edge of REFCLK. EN rising
-    // while REFCLK is high then gives clock_n only a falling edge, so enabling never makes a
-    // runt clock edge that could release the synchroniser early.
+    // The flops take the rising edge of clock_n, the falling edge of REFCLK. EN rising while
+    // REFCLK is high then gives clock_n only a falling edge, so enabling cannot make a runt
+    // clock edge that would release the synchroniser early.
 
     // Synchroniser
     // The first stage samples EN itself, which is high whenever the flop is out of reset, so no
@@ -71,7 +70,8 @@ module vco_seq #(
     end
 
     // Output flags
-    // Compare with >= so that a counter that powered up beyond the limit still ends in READY.
+    // The limits are compared with >= so that a counter that powered up beyond them still
+    // ends in READY.
     always_ff @(posedge clock_n or negedge EN) begin
         if (!EN) begin
             fc_done <= 1'b0;
@@ -84,13 +84,13 @@ module vco_seq #(
         end
     end
 
-    // FC is also cleared by ready_q, so a power-up state with fc_done low and ready_q high
-    // cannot leave the fast-charge path on.
+    // ready_q clears FC as well, so a power-up state with fc_done low and ready_q high cannot
+    // leave the fast-charge path on.
     assign fc_next = EN && !fc_done && !ready_q;
 
     // FC driver
-    // The gate above rises through three stacked PMOS, which would take several ns into the
-    // 0.2 pF of FC routing at ss, and FC must start the fast charge together with PU.
+    // FC must start the fast charge together with PU, and the gate above, rising through three
+    // stacked PMOS, would take several ns into the 0.2 pF of FC routing at ss.
     sky130_fd_sc_hd__buf_4 fc_driver (
         .A(fc_next),
         .X(FC)
@@ -106,8 +106,7 @@ module vco_seq #(
     );
 
     // READY driver
-    // A dfrtp_1 output needs about 1.8 ns into the 0.2 pF of READY routing at tt, so a buffer
-    // takes the load off the flop.
+    // A dfrtp_1 alone would need about 1.8 ns into the 0.2 pF of READY routing at tt.
     sky130_fd_sc_hd__buf_4 ready_driver (
         .A(ready_q),
         .X(READY)

@@ -1,4 +1,4 @@
-// Reset test of vco_seq: no output may be unknown once EN low has had time to act
+// Reset testbench of vco_seq, for unknown outputs once EN is low
 `timescale 1ps / 100fs
 
 module vco_seq_reset_tb;
@@ -55,8 +55,8 @@ module vco_seq_reset_tb;
         #(duration_ps - SETTLE_PS);
     endtask
 
-    // EN starts low by a nonblocking assignment at time zero, so it falls
-    // from x after every process waits on its events, as at power-up.
+    // EN is set low by a nonblocking assignment at time zero, so it falls from x
+    // after every process waits on its events, as at power-up.
     initial begin
         EN <= 1'b0;
         #(SETTLE_PS);

@@ -7,8 +7,8 @@ module vco_seq_tb;
     localparam int READY_CYCLES = 10;
     localparam int SYNC_STAGES  = 2;
 
-    // REFCLK at 156.25 MHz. Falling edges, where the flops capture, lie at
-    // whole multiples of PERIOD_PS.
+    // REFCLK, 156.25 MHz
+    // Its falling edges, where the flops capture, lie at whole multiples of PERIOD_PS.
     localparam longint PERIOD_PS = 6400;
 
     // EN rising this close before a falling edge may be caught at that edge or
@@ -16,8 +16,8 @@ module vco_seq_tb;
     // the clock gate), so each event has a window of two edges there.
     localparam longint SYNC_WINDOW_PS = 500;
 
-    // The kit's functional models have no delay, so outputs move in the same
-    // time step as their cause. One ps covers the order of events within it.
+    // The kit's functional models have no delay, so outputs move in the same time
+    // step as their cause. One ps covers the order of events within that step.
     localparam longint LAG_PS = 1;
 
     localparam int EPISODES_PER_SEED = 250;
@@ -132,8 +132,8 @@ module vco_seq_tb;
     always @(negedge EN) end_episode();
 
     // Output edges
-    // Edges in one time step arrive in no set order, so a check that compares
-    // two of them waits half a ps. Counting is done at once, to see glitches.
+    // Edges in one time step arrive in no set order, so a check that compares two
+    // of them waits half a ps. Edges are counted at once, so that glitches show.
     always @(PU) begin
         longint t;
         t = now_ps();
@@ -200,10 +200,9 @@ module vco_seq_tb;
     end
 
     // Sampled states
-    // Samples fall half a ps off the whole-ps grid of every stimulus edge, so
-    // each one sees settled outputs. Unknowns are found by a reduction,
-    // because Icarus 13 gives $isunknown of a concatenation as 1 even when
-    // every bit is known.
+    // Samples fall half a ps off the whole-ps grid of the stimulus, so each one
+    // sees settled outputs. Unknowns are found by a reduction, because Icarus 13
+    // gives $isunknown of a concatenation as 1 even when every bit is known.
     task automatic sample();
         longint t = now_ps();
         samples++;
@@ -236,9 +235,8 @@ module vco_seq_tb;
     end
 
     // Stimulus
-    // EN edges land on random whole ps, so they are asynchronous to REFCLK.
-    // Some are placed at set offsets around falling edges to reach the sync
-    // window and its borders.
+    // EN edges land on random whole ps, asynchronous to REFCLK. Some are placed
+    // at set offsets around falling edges to reach the sync window and its borders.
     integer seed;
     int started;
 
@@ -285,8 +283,8 @@ module vco_seq_tb;
         wait_until(t);
     endtask
 
-    // EN starts low by a nonblocking assignment, which lands after every
-    // process waits on its events, so the flops see EN fall from x and reset.
+    // EN is set low by a nonblocking assignment, which lands after every process
+    // waits on its events, so the flops see EN fall from x and reset.
     initial begin
         EN <= 1'b0;
         #20_000;
