@@ -52,7 +52,8 @@ XMBE1 BS1 ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=80 ad=58 as=58 p
 XMBE2 BS2 ENB VDDA VDDA sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=80 ad=58 as=58 pd=516 ps=516
 XMP3 PM PM BS1 VDDA sky130_fd_pr__pfet_01v8_lvt W=800 L=0.5 nf=80 ad=116 as=116 pd=1000 ps=1000  $ 0.3 V of VSD(sat) at 2 mA
 XMP4 DRIVE PM BS2 VDDA sky130_fd_pr__pfet_01v8_lvt W=800 L=0.5 nf=80 ad=116 as=116 pd=1000 ps=1000
-XMDPD DRIVE ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ parks DRIVE at VSS when idle
+XMDPD DRIVE ENB DPK VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ parks DRIVE when idle
+XMDPK DPK DPK VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ the switches' leakage holds DRIVE tens of mV up, off FCB's 1.98 V
 XMPM PM WAKE VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=1.45 pd=12.9 ps=12.9  $ shuts the mirror at once, or its sources spill into DRIVE
 
 * precharge of VB and the gates while FC is high

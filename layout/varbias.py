@@ -369,12 +369,13 @@ def n_row(cell):
     vss.append((9.5, 0.15, sds))
     riser(cell, 13.5, [KBUS["WAKE"], mid(msb["g.WAKE"])])
 
-    # XMDPD, XMWN, XMVBPD
-    sds = ["DRIVE", "VSS"]
-    dpd, _ = fet(cell, 30.3, y, "n", 1, 0.5, ["ENB"], sds)
-    vss.append((30.3, 0.5, sds))
-    riser(cell, 30.55, [KBUS["ENB"], mid(dpd["g.ENB"])])
-    riser(cell, 31.25, [mid(dpd["DRIVE"]), NBUS["DRIVEO"]])
+    # XMDPD with its diode, XMWN, XMVBPD
+    sds = ["DRIVE", "DPK", "VSS"]
+    dpd, _ = fet(cell, 29.67, y, "n", 1.5, 0.5, ["ENB", "DPK"], sds)
+    vss.append((29.67, 0.5, sds))
+    riser(cell, 29.9, [KBUS["ENB"], mid(dpd["g.ENB"])])
+    riser(cell, 30.6, [mid(dpd["DRIVE"]), NBUS["DRIVEO"]])
+    riser(cell, 31.3, [mid(dpd["DPK"]), mid(dpd["g.DPK"])])
     wn, _ = fet(cell, 32.3, y, "n", 4, 0.5, ["FC"], ["DRIVE", "VB"])
     stretch(cell, wn["g.FC"], 31.8, 32.3)
     riser(cell, 32.0, [KBUS["FC"], mid(wn["g.FC"])])
@@ -440,7 +441,7 @@ def n_row(cell):
     hbus(cell, 11.8, XS + 13.6, NBUS["REFS"])
     hbus(cell, X_PAIR + 1.8, XS + 4.65, NBUS["PM"])
     hbus(cell, X_PAIR + 9.05, 86.4, NBUS["DRIVE"])
-    hbus(cell, 31.05, 88.8, NBUS["DRIVEO"])
+    hbus(cell, 30.25, 88.8, NBUS["DRIVEO"])
     hbus(cell, 7.8, XS + 9.6, NBUS["CP"])
     hbus(cell, 33.7, XS + 15.6, NBUS["VB"])
     return msb["SB"]
