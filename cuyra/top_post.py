@@ -86,6 +86,7 @@ def figures(folder, en_ns, vddd):
 WAKE_LIMIT_PCT = 0.2
 SETTLED_LIMIT_PCT = 0.05
 GATE_LIMIT = 0.5e-3
+FIT_LIMIT_PCT = 0.02
 LONG_STOP = 2.4e-6
 FINAL_SPAN = 200e-9
 PROFILE_STEP = 250e-9
@@ -116,6 +117,24 @@ def profile(data, gates, start, step=PROFILE_STEP):
     return rows
 
 
+def gate_fit(rows, skip=1, least_windows=4):
+    """Frequency at the gates' mean on VB, from a straight line through the windows.
+
+    The converged gates carry no DC (doc/notes/longrun-gates-above-vb.md), so they end on VB,
+    and a few mV on them moves the frequency in proportion."""
+    rows = rows[skip:]
+    if len(rows) < least_windows:
+        raise MeasurementError(f"{len(rows)} windows are too few for the gate fit")
+    offsets = np.array([(row["gp_mv"] + row["gn_mv"]) / 2 - row["vb_mv"] for row in rows])
+    mhz = np.array([row["mhz"] for row in rows])
+    if np.ptp(offsets) < max(abs(offsets[-1]) / 4, GATE_LIMIT * 1e3):
+        raise MeasurementError(f"gates {offsets[-1]:+.2f} mV off VB at the end and moved only "
+                               f"{np.ptp(offsets):.2f} mV, so the run has no final frequency")
+    slope, intercept = np.polyfit(offsets, mhz, 1)
+    residual = np.max(np.abs(mhz - (intercept + slope * offsets)))
+    return intercept * 1e6, slope, residual
+
+
 def long_figures(folder, en_time, vddd):
     """Run 1 to 2.5 us: its final frequency, the frequency from READY on and the settled run."""
     folder = Path(folder)
@@ -125,24 +144,28 @@ def long_figures(folder, en_time, vddd):
     time, vdiff = startup["time"], startup["vdiff"]
 
     start, stop = final_window(time)
-    final = frequency(time, vdiff, start, stop)
-    offsets = [cycle_mean(time, gates[name] - gates["vb"], vdiff, start, stop)
-               for name in ("gp", "gn")]
-    if max(abs(offset) for offset in offsets) > GATE_LIMIT:
-        raise MeasurementError(f"gates {offsets[0] * 1e3:+.2f} and {offsets[1] * 1e3:+.2f} mV "
-                               f"off VB at the end, so the run has no final frequency")
-
     ready = ready_time(time, startup["vready"], en_time, vddd / 2)
     rows = profile(startup, gates, ready)
+    offsets = [cycle_mean(time, gates[name] - gates["vb"], vdiff, start, stop)
+               for name in ("gp", "gn")]
+    if max(abs(offset) for offset in offsets) <= GATE_LIMIT:
+        final, fitted = frequency(time, vdiff, start, stop), 0.0
+    else:
+        final, _, residual = gate_fit(rows)
+        fitted = 1.0
+
     worst = max((row["mhz"] * 1e6 for row in rows), key=lambda mhz: abs(mhz - final))
     reading = settled_frequency(settled)
     figures = {
         "final_mhz": final / 1e6,
+        "final_fitted": fitted,
         "ready_ns": (ready - en_time) * 1e9,
         "wake_err_pct": 100 * (worst - final) / final,
         "settled_mhz": reading / 1e6,
         "settled_err_pct": 100 * (reading - final) / final,
     }
+    if fitted:
+        figures["fit_residual_mhz"] = residual
     return figures, rows
 
 
@@ -171,6 +194,10 @@ def long_report(top_folder, runs, en_ns=EN_NS):
         for row in rows:
             print(f"{name} from {row['start_ns']:6.0f} ns: {row['mhz']:9.3f} MHz, "
                   f"gp {row['gp_mv']:8.2f} mV, gn {row['gn_mv']:8.2f} mV, vb {row['vb_mv']:8.2f} mV")
+        if figures["final_fitted"] and figures["fit_residual_mhz"] > FIT_LIMIT_PCT / 100 * figures["final_mhz"]:
+            print(f"top_post: {name}: the gate fit misses a window by "
+                  f"{figures['fit_residual_mhz']:.4f} MHz, beyond {FIT_LIMIT_PCT}%", file=sys.stderr)
+            failed = True
         for key, limit in (("wake_err_pct", WAKE_LIMIT_PCT), ("settled_err_pct", SETTLED_LIMIT_PCT)):
             if abs(figures[key]) > limit:
                 print(f"top_post: {name}: {key} = {figures[key]:+.4f}, beyond {limit}%",

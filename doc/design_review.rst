@@ -295,10 +295,9 @@ decks of its own. Its findings are R1 to R5.
      - Off channels idle on VIDLE, a follower of the varactor reference
        (about 0.6 V), on channels are pulled to VSS by a small NMOS, and the
        switch drivers run on SVDD, 45 to 75 mV under VDDA
-       (doc/notes/switch-oxide.md). The wake-up precharge switches still see
-       VDDA plus 2 mV of ripple on FCB at ff_hot (1.982 V), because the
-       buffer's output is parked at VSS; parking it on VGD or leaving it
-       floating broke other rows, so oxide_all is open.
+       (doc/notes/switch-oxide.md). The wake-up buffer's output, which the
+       precharge switches' gates on FCB face, is parked a diode above VSS,
+       so FCB's ripple stays off the oxide limit (1.943 V at ff_hot).
      - project rows oxide_all (the oxide bench: every MOSFET on the tank, on
        S and one MIM away, codes 0 and 3, both VTUNE ends, every corner) and
        oxide_stress (top, now with every switch node)

@@ -423,6 +423,44 @@ def test_long_figures_take_the_worst_window_of_either_sign(tmp_path):
         assert figures["wake_err_pct"] == pytest.approx(sign * 0.2, abs=2e-3)
 
 
+def decay_case(folder, final_mhz, slope_mhz_per_mv, offset_mv, tau, bend=0.0):
+    """Gates starting offset_mv off VB and decaying with tau, the frequency following them
+    (plus bend MHz/mV^2), READY at 75.15 ns."""
+    step = 0.1e-9
+    t = np.arange(0, round(2.5e-6 / step) + 1) * step
+    offset = offset_mv * np.exp(-t / tau)
+    f = (final_mhz + slope_mhz_per_mv * offset + bend * offset ** 2) * 1e6
+    vdiff = 0.9 * np.sin(2 * math.pi * np.cumsum(f) * step + 0.3)
+    vready = np.where(t < 75.15e-9, 0.0, 1.8)
+    gp = 1.50 + 0.3 * vdiff + offset * 1e-3
+    run = folder / "spec" / "top" / "tt_band_1"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("* run at tt\n.param vdd=1.8\n.param vddd=1.8\n.end\n")
+    write_wrdata(run / "startup.txt", t, [vdiff, vready])
+    t_settled = np.arange(0, 70e-9 + step / 2, step)
+    settled = 0.9 * np.sin(2 * math.pi * final_mhz * 1e6 * t_settled)
+    write_wrdata(run / "settled.txt", t_settled, [settled, 0.5 * settled])
+    write_wrdata(run / "wake_gates.txt", t, [gp, 3.0 + 2 * offset * 1e-3 - gp, np.full_like(t, 1.5)])
+    return run
+
+
+def test_long_figures_fit_the_gates_onto_vb(tmp_path):
+    run = decay_case(tmp_path, 500.0, 0.05, 8.0, 4.6e-6)
+    figures, rows = top_post.long_figures(run, 0.15e-9, 1.8)
+    assert figures["final_fitted"] == 1.0
+    assert figures["final_mhz"] == pytest.approx(500.0, abs=0.005)
+    assert figures["wake_err_pct"] == pytest.approx(100 * 0.05 * 8.0 * math.exp(-75e-9 / 4.6e-6) / 500,
+                                                    abs=0.01)
+    assert figures["fit_residual_mhz"] < 0.005
+    assert rows[-1]["gp_mv"] - rows[-1]["vb_mv"] > 0.5
+
+
+def test_long_report_fails_a_bent_fit(tmp_path, capsys):
+    run = decay_case(tmp_path, 500.0, 0.05, 30.0, 1.0e-6, bend=0.02)
+    assert top_post.long_report(tmp_path, ["tt_band_1"]) == 1
+    assert "gate fit misses a window" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("early, settled, result", [
     (500.9, 500.2, 0),
     (501.1, 500.2, 1),

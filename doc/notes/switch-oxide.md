@@ -78,5 +78,6 @@ With the wake-up buffer changed as in doc/notes/varbias-ss-hot-wake.md, the same
 |---|---|---|
 | floating (parked in power-down only) | 1.943 V | gate noise 4.03 nV/rtHz at ff_hot in both bands, against 4 |
 | parked on VGD | not read | tail current 6 to 12% low 80 to 120 ns after FC falls at ss_hot and ss_cold, against 3%; t90 77 ns at ss_hot |
+| parked through a diode-connected NMOS (XMDPK, W = 1.5 um, L = 0.5 um) | 1.943 V (low band), 1.934 V (high band) | nothing seen: gate noise 3.59 nV/rtHz at ff_hot, tail_settle 1.1 and 1.5% and oxide_stress 1.559 V at ss_hot |
 
-So oxide_all stays open at 1.9817 V. A fix would lower FCB's high level (its inverter on SVDD) or give FCB a capacitance of several pF; neither was drawn.
+The third is the circuit now (commit c949da3). With no current but the switches' leakage the diode holds DRIVE some tens of mV above VSS, which is all FCB's few mV of ripple need, and the node stays low and quiet enough that the off switches neither leak nor add noise. Runs: `signoff sim --out /work/runs/ox_ff signoff/vco.toml oxide --corner ff_hot`, the same with gatenoise, and `signoff sim -j 2 signoff/vco.toml top --corner ss_hot --samples 0`, all on the extracted core.
