@@ -55,3 +55,15 @@ Three effects remain, each seen in the probed nodes:
 3. HOLD has 44 ns to pull the gates the rest of the way through about 1.6 kohm, a 17 ns time constant at tt and about 30 ns at ss_hot. Halving the hold resistor (XRHP and XRHN at L = 1 um) lowered the swing under HOLD below 90% of the final one, so t90 moved to READY at every corner (ready_after_swing -0.7 to -1.1 ns), and it was taken back.
 
 Attempt 8 is the circuit now. At ss_hot the gates still sit about 20 mV under their running value at READY in both bands, so wake_frequency stays open there. At ss_cold the gates are 22 mV short as well, but the settled run's own gates sit 26 mV under VB there (gp_final 1.321 V against VB 1.347 V), so the row reads near zero. That reference is itself part of the long run's question (doc/notes/longrun-gates-above-vb.md).
+
+## Attempt 9
+
+The third effect above suggested a stronger hold path that lets go before READY, so that the swing it damps can grow back before READY is judged. The sequencer got a third flag that drops HOLD one REFCLK cycle (6.4 ns) before READY rises, and XRHP and XRHN were shortened to L = 1 um (about 800 ohm), redrawn and extracted (DRC and LVS clean). The top bench's decks took the renamed flops. Runs: `signoff sim -j 2 signoff/vco.toml top --corner ss_hot --samples 0`, and the same at ss_cold, extracted core, on a scratch copy of commit 804b861.
+
+| Corner | wake_frequency (low, high band) | startup_stretch (at most 40 ns) |
+|---|---|---|
+| ss_hot | +0.375, +0.538% (attempt 8: +0.39, +0.57%) | 35.1, 44.4 ns |
+| ss_cold | +0.587, +0.844% (attempt 8: met) | 49.2, 70.3 ns |
+
+The shorter HOLD gave the gates less time than the stronger path gained, and the 800 ohm paths slowed the start-up in the high band. It was taken back, and the circuit keeps attempt 8.
+
