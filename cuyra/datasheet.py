@@ -4,7 +4,6 @@ import argparse
 import csv
 import re
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 import numpy as np
@@ -22,10 +21,11 @@ TUNING_FIELDS = ("corner", "band", "vdd", "code", "vtune_v", "mhz")
 SOURCE = "vco_core from its extracted layout (C only), other blocks from their schematics"
 
 
-def run_note(path):
-    """Names a figure's run: the file it was drawn from, that file's date, and what was simulated."""
-    stamp = datetime.fromtimestamp(Path(path).stat().st_mtime, timezone.utc)
-    return f"{path} ({stamp:%Y-%m-%d %H:%M} UTC), {SOURCE}"
+def run_note(commit, command):
+    """Names a figure's run by the commit it ran at and the command that made it."""
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise MeasurementError(f"{commit!r} is not a commit hash")
+    return f"commit {commit}, {command}: {SOURCE}"
 
 
 def startup_deck(text, stop, data_file):

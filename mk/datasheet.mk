@@ -6,7 +6,6 @@ DATASHEET_TUNING := $(DATASHEET_DIR)/tuning
 DATASHEET_CONFIG := datasheet/vco_datasheet.toml
 DATASHEET_CORNERS := tt,ss_hot,ff_hot
 DATASHEET_JOBS ?= 3
-AFTER_EN_STOP := 2e-6
 # the model bench's folders of the last whole sign-off run
 PHASE_NOISE_RUN ?= build/signoff/vco/spec/model
 
@@ -23,32 +22,27 @@ datasheet-runs: venv seq
 datasheet-top:
 	-signoff sim -j 2 --out $(DATASHEET_TOP) signoff/vco.toml top --corner tt --samples 0
 
-# Run 1 again with waveforms: 150 ns in the low band, and 2 us in both bands (about 45 min each)
+# Run 1 again for 150 ns in the low band, with waveforms. The frequency after EN is drawn from
+# make longrun's runs, which have the tight reltol that microseconds need.
 datasheet-waves:
 	$(VENV_PYTHON) -m cuyra.datasheet $(DATASHEET_TOP)/spec/top/tt_band_0/run.sp \
 	  $(DATASHEET_TOP)/spec/top/tt_band_0/waves.sp --stop 150e-9 --data waves.txt
-	for band in 0 1; do \
-	  $(VENV_PYTHON) -m cuyra.datasheet $(DATASHEET_TOP)/spec/top/tt_band_$$band/run.sp \
-	    $(DATASHEET_TOP)/spec/top/tt_band_$$band/after_en.sp --stop $(AFTER_EN_STOP) \
-	    --data after_en.txt || exit 1; \
-	done
-	status=0; pids=; \
-	for deck in tt_band_0/waves tt_band_0/after_en tt_band_1/after_en; do \
-	  (cd $(DATASHEET_TOP)/spec/top/$$(dirname $$deck) && \
-	   SPICE_USERINIT_DIR=$(CURDIR)/$(DATASHEET_TOP)/spice \
-	   ngspice -b $$(basename $$deck).sp > $$(basename $$deck).log 2>&1) & pids="$$pids $$!"; \
-	done; \
-	for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+	cd $(DATASHEET_TOP)/spec/top/tt_band_0 && \
+	  SPICE_USERINIT_DIR=$(CURDIR)/$(DATASHEET_TOP)/spice ngspice -b waves.sp > waves.log 2>&1
 
 datasheet-tuning:
 	signoff sim -j $(DATASHEET_JOBS) --out $(DATASHEET_TUNING) $(DATASHEET_CONFIG) tuning \
 	  --corner $(DATASHEET_CORNERS) --at band=0,1 --samples 0
 
+# COMMIT names the commit that the runs were made at, for the plots' footnotes
 datasheet-plots: venv
-	$(VENV_PYTHON) scripts/plot_tuning.py $(DATASHEET_TUNING) doc/tuning_curves.png
-	$(VENV_PYTHON) scripts/plot_startup.py $(DATASHEET_TOP)/spec/top/tt_band_0 doc/startup.png
-	$(VENV_PYTHON) scripts/plot_frequency_after_en.py $(DATASHEET_TOP) doc/frequency_after_en.png
-	$(VENV_PYTHON) scripts/plot_phase_noise.py $(PHASE_NOISE_RUN) doc/phase_noise.png
+	@test -n "$(COMMIT)" || { echo 'usage: make datasheet-plots COMMIT=hash'; exit 1; }
+	$(VENV_PYTHON) scripts/plot_tuning.py $(DATASHEET_TUNING) doc/tuning_curves.png --commit $(COMMIT)
+	$(VENV_PYTHON) scripts/plot_startup.py $(DATASHEET_TOP)/spec/top/tt_band_0 doc/startup.png \
+	  --commit $(COMMIT)
+	$(VENV_PYTHON) scripts/plot_frequency_after_en.py $(LONGRUN)/top doc/frequency_after_en.png \
+	  --commit $(COMMIT)
+	$(VENV_PYTHON) scripts/plot_phase_noise.py $(PHASE_NOISE_RUN) doc/phase_noise.png --commit $(COMMIT)
 
 # Results tables of doc/datasheet.md and README.md from one run's values.csv:
 #   make results-tables VALUES=build/signoff/vco/spec/values.csv RUN="signoff run in ..., commit ..."

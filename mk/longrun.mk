@@ -19,4 +19,4 @@ longrun: venv seq layout
 	  (cd $$run && SPICE_USERINIT_DIR=$(CURDIR)/$(LONGRUN)/top/spice ngspice -b long.sp > long.log 2>&1; \
 	   echo "$$run: ngspice exit $$?") & \
 	done; wait
-	$(VENV_PYTHON) -m cuyra.top_post --long $(LONGRUN)/top --runs $$(echo $(LONGRUN_RUNS) | tr ' ' ',')
+	$(VENV_PYTHON) -m cuyra.top_post --en-ns 0.15 --long $(LONGRUN)/top --runs $$(echo $(LONGRUN_RUNS) | tr ' ' ',')

@@ -4,7 +4,6 @@ import argparse
 import math
 import re
 import sys
-from datetime import datetime, timezone
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -134,6 +133,7 @@ def main(argv=None):
     parser.add_argument("run", type=Path,
                         help="model bench folder of a signoff run, holding tt_band_0 and tt_band_1")
     parser.add_argument("png", type=Path)
+    parser.add_argument("--commit", required=True, help="commit the run was made at")
     options = parser.parse_args(argv)
 
     try:
@@ -168,13 +168,11 @@ def main(argv=None):
     axes[0].set_ylabel("L (dBc/Hz)")
     axes[0].legend(fontsize=7, loc="upper right")
 
-    stamp = datetime.fromtimestamp((options.run / BANDS[0] / "command.log").stat().st_mtime,
-                                   timezone.utc)
     figure.suptitle("Phase noise of the model at its worst trim code and VTUNE end "
                     "(estimate from .noise)", fontsize=10)
-    figure.text(0.01, 0.005, f"{options.run} ({stamp:%Y-%m-%d %H:%M} UTC), model "
-                "(cuyra/phase_noise.py) on .ac and .noise runs, vco_core from its extracted layout, "
-                "other blocks from their schematics", fontsize=6, color="0.4")
+    figure.text(0.01, 0.005, f"commit {options.commit}, the model bench of .ci/run (signoff run "
+                "signoff/vco.toml): model (cuyra/phase_noise.py) on .ac and .noise runs, vco_core from "
+                "its extracted layout, other blocks from their schematics", fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(options.png, dpi=90)
     return 0

@@ -24,6 +24,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="signoff run folder of the top bench (tt_band_0)")
     parser.add_argument("png", type=Path)
+    parser.add_argument("--commit", required=True, help="commit the run was made at")
     options = parser.parse_args(argv)
 
     path = options.run / DATA
@@ -63,7 +64,7 @@ def main(argv=None):
     for axes in (tank, logic):
         axes.grid(True, linewidth=0.3)
 
-    figure.text(0.01, 0.005, datasheet.run_note(path), fontsize=6, color="0.4")
+    figure.text(0.01, 0.005, datasheet.run_note(options.commit, "make datasheet-top datasheet-waves"), fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(options.png, dpi=100)
     print(f"plot_startup: {options.png}: EN {en * 1e9:.2f} ns, 90% swing {ns(t90):.1f} ns and READY "

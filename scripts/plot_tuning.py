@@ -22,6 +22,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="signoff output folder of the tuning bench")
     parser.add_argument("png", type=Path)
+    parser.add_argument("--commit", required=True, help="commit the run was made at")
     options = parser.parse_args(argv)
 
     tables = sorted((options.run / "spec" / "tuning").glob(f"*/{tuning.TABLE}"))
@@ -57,7 +58,7 @@ def main(argv=None):
 
     figure.suptitle("Tuning curves, 20 ns runs with the gates on their oscillating mean (cover bench)",
                     fontsize=10)
-    figure.text(0.01, 0.005, datasheet.run_note(options.run / "spec" / "tuning"), fontsize=6, color="0.4")
+    figure.text(0.01, 0.005, datasheet.run_note(options.commit, "make datasheet-tuning"), fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(options.png, dpi=100)
     return 0

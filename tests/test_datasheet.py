@@ -275,7 +275,7 @@ def test_plot_tuning_refuses_a_missing_table(tmp_path, capsys):
     folder = tmp_path / "spec" / "tuning" / "tt_band_0.0"
     folder.mkdir(parents=True)
     (folder / tuning.TABLE).write_text((DATASHEET_CASES / "tuning_good.csv").read_text())
-    assert plot_tuning.main([str(tmp_path), str(tmp_path / "out.png")]) == 1
+    assert plot_tuning.main([str(tmp_path), str(tmp_path / "out.png"), "--commit", "abc1234"]) == 1
     assert "tables" in capsys.readouterr().err
     assert not (tmp_path / "out.png").exists()
 
@@ -284,8 +284,22 @@ def test_plot_scripts_refuse_missing_runs(tmp_path):
     import plot_frequency_after_en
     import plot_startup
 
-    assert plot_startup.main([str(tmp_path), str(tmp_path / "a.png")]) == 1
-    assert plot_frequency_after_en.main([str(tmp_path), str(tmp_path / "b.png")]) == 1
+    assert plot_startup.main([str(tmp_path), str(tmp_path / "a.png"), "--commit", "abc1234"]) == 1
+    assert plot_frequency_after_en.main([str(tmp_path), str(tmp_path / "b.png"), "--commit", "abc1234"]) == 1
+
+
+def test_plot_footnote_names_commit_and_command():
+    note = datasheet.run_note("abc1234", "make longrun")
+    assert note.startswith("commit abc1234, make longrun: ")
+    with pytest.raises(MeasurementError):
+        datasheet.run_note("build/datasheet/top", "make longrun")
+
+
+def test_plot_needs_the_commit(tmp_path):
+    import plot_startup
+
+    with pytest.raises(SystemExit):
+        plot_startup.main([str(tmp_path), str(tmp_path / "a.png")])
 
 
 # results tables
@@ -462,7 +476,7 @@ def test_phase_noise_plot_draws_both_bands(tmp_path):
     import plot_phase_noise
 
     folder = copy_phase_noise_run(tmp_path)
-    assert plot_phase_noise.main([str(folder), str(tmp_path / "pn.png")]) == 0
+    assert plot_phase_noise.main([str(folder), str(tmp_path / "pn.png"), "--commit", "abc1234"]) == 0
     assert (tmp_path / "pn.png").stat().st_size > 0
 
 
@@ -497,6 +511,6 @@ def test_phase_noise_plot_refuses_bad_runs(tmp_path, capsys, change, message):
 
     folder = copy_phase_noise_run(tmp_path)
     change(folder / "tt_band_0")
-    assert plot_phase_noise.main([str(folder), str(tmp_path / "pn.png")]) == 1
+    assert plot_phase_noise.main([str(folder), str(tmp_path / "pn.png"), "--commit", "abc1234"]) == 1
     assert message in capsys.readouterr().err
     assert not (tmp_path / "pn.png").exists()
