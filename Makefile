@@ -31,13 +31,16 @@ typical: venv seq layout
 	signoff sim signoff/vco.toml top --corner tt --samples 0
 
 # unit tests, then the whole sign-off run and the open items
+# each job prints its wall and CPU time, for the CI record
+TIMED = bash -c 'TIMEFORMAT="time of $$0: %R s wall, %U s user, %S s sys"; time "$$@"'
+
 test: venv seq layout
-	$(VENV_PYTHON) -m pytest -q tests
+	$(TIMED) pytest $(VENV_PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory signoff
 
 signoff: venv seq layout
-	signoff run signoff/vco_core.toml
-	signoff run signoff/vco.toml
+	$(TIMED) vco_core signoff run signoff/vco_core.toml
+	$(TIMED) vco signoff run signoff/vco.toml
 	@$(MAKE) --no-print-directory pending
 
 pending:

@@ -34,7 +34,7 @@ make typical   # builds the sequencer netlist and the drawn core, runs the whole
 make test      # unit tests, then signoff run on signoff/vco_core.toml and signoff/vco.toml, and the open items
 ```
 
-Both commands set up what they need (a Python environment in `build/venv` from `requirements.txt`, the sequencer netlist, the core's GDS and its extracted netlist). CI runs `.ci/run`, which calls `make test`.
+`make typical` takes about 5 minutes on 8 cores. It prints one line for each row of the top bench (start-up, swing, supply current, READY, the frequency after READY and the rest) with its figure at tt in both bands, ends with "Not a sign-off" and the list of blocks simulated from their schematics, and exits with 0 when every row is met. The runs, each with its deck and log, are in build/signoff/vco.sim.top/spec, with the table in spec/table.md. Both commands set up what they need (a Python environment in `build/venv` from `requirements.txt`, the sequencer netlist, the core's GDS and its extracted netlist). CI runs `.ci/run`, which calls `make test`.
 
 ## Ports
 
