@@ -53,8 +53,7 @@ def hbus(cell, x0, x1, y, h=0.32):
 
 
 def riser(cell, x, ys, w=0.4, top=None, bottom=None):
-    """met3 at x through the met2 lines centred on ys, with a via2 on each;
-    top and bottom stretch it further."""
+    """met3 at x with a via2 on each met2 line centred on ys."""
     ends = [y + d for y in ys for d in (-0.2, 0.2)] + [v for v in (top, bottom) if v is not None]
     rect(cell, "met3", x - w / 2, min(ends), x + w / 2, max(ends))
     for y in ys:
@@ -66,8 +65,7 @@ def stretch(cell, line, xa, xb):
 
 
 def fet(cell, x, y, kind, w, l, gates, sds, body=True):
-    """mos() with the gate lines keyed "g.NET", so that they never hide a
-    diffusion line of the same net."""
+    """mos() with gate lines keyed "g.NET", apart from a diffusion line of the same net."""
     lines, xs, _ = mos(cell, x, y, kind, w, l, ["g." + n for n in gates], sds, body)
     return lines, xs
 
@@ -110,8 +108,7 @@ def stack(cell, x, y):
 
 
 def half(cell):
-    """The GP half: trunks, hold and fast-charge switches, XRGP and the
-    plate's ground strap. The GN half is its mirror image."""
+    """GP half, mirrored for GN."""
     # switches, one row each
     x0 = 7.5
     rows = (67.4, 73.6, 80.4, 87.6)
@@ -181,8 +178,7 @@ def half(cell):
 
 
 def kit_row(lib, cell):
-    """The logic as kit cells in one row, tap cells at both ends. Inputs come
-    up from the ports, outputs go up to the K buses."""
+    """Logic row of kit cells."""
     order = ["tapvpwrvgnd_1", "inv_1", "fill_8", "inv_1", "fill_2", "inv_4", "fill_2",
              "dlygate4sd3_1", "dlygate4sd3_1", "nor3_1", "fill_2", "inv_1", "fill_2",
              "inv_4", "fill_2", "tapvpwrvgnd_1"]
@@ -295,8 +291,7 @@ def kit_row(lib, cell):
 
 
 def p_mirror(cell):
-    """XMP3/XMP4 in two rows of units, common centroid, over the enable
-    switches XMBE1/XMBE2."""
+    """XMP3/XMP4 common centroid over XMBE1/XMBE2."""
     x0 = 6.5
 
     # enable switches: one row, BS1 and BS2 stripes alternate between VDDA stripes
@@ -350,9 +345,10 @@ def p_mirror(cell):
 
 
 def n_row(cell):
-    """NMOS row. The reference part (XMC, XMSB and the small switches) and
-    the buffer's tail part have separate body straps and ground risers, so
-    the 8 mA of XMTC does not flow under the reference. Returns XMSB's SB line."""
+    """NMOS row; returns XMSB's SB line.
+
+    The buffer's tail has its own body strap and ground risers to keep the 8 mA of XMTC
+    from flowing under the reference."""
     y = Y_N
     vss = []
 
@@ -448,11 +444,10 @@ def n_row(cell):
 
 
 def d_row(cell, sb_line):
-    """XMD1/XMD2 and the booster's XMDB1/XMDB2 in one row under the supply
-    buses, in four-finger units (REF, mid, source, mid) that share their REF
-    stripes. Every fifth unit is an XMD unit, so both stacks see the same
-    gradients and match in current density. REF comes in near the middle,
-    and REFS leaves from the gate line beside it."""
+    """Reference diodes XMD1/XMD2 and XMDB1/XMDB2.
+
+    Every fifth four-finger unit is an XMD unit, so both stacks see the same gradients and
+    match in current density."""
     units = 50
     x0 = CX - (units * 4 * 0.15 + (units * 4 + 1) * 0.33) / 2
     gates, sds = [], []
@@ -488,8 +483,7 @@ def d_row(cell, sb_line):
 
 
 def p_small(cell):
-    """Power-down switches, reference mirror with the booster's leg, VB tie and
-    the VB switches, right of the mirror."""
+    """Small PMOS group right of the mirror."""
     # XMCE1/XMCE2 and XMPM
     x = XS
     sds = ["CS1", "VDDA", "CS2"]
