@@ -12,7 +12,7 @@ PHASE_NOISE_RUN ?= build/signoff/vco/spec/model
 .PHONY: datasheet-runs datasheet-top datasheet-waves datasheet-tuning datasheet-plots \
 	results-tables
 
-datasheet-runs: venv seq
+datasheet-runs: venv seq layout
 	$(MAKE) --no-print-directory datasheet-top
 	$(MAKE) --no-print-directory datasheet-waves
 	$(MAKE) --no-print-directory datasheet-tuning

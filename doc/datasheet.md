@@ -158,7 +158,7 @@ Slow supply changes move the frequency by 100 MHz/V or less, because the varacto
 
 ![Start-up from EN](startup.png)
 
-The picture is run 1 of the top bench at tt in the low band (code 1, VTUNE = VDDA/2, 1 mV initial imbalance), with vco_core from its extracted layout and the other blocks and the sequencer's cells from their schematics. It comes from the datasheet-top and datasheet-waves runs of 2026-12-24 in build/ds_final/top (Datasheet plots, Runs). The swing reaches 90% 32.1 ns after EN against the final 1.69 Vppd across the tank, and it steps up by about 4% when HOLD falls at READY.
+The picture is run 1 of the top bench at tt in the low band (code 1, VTUNE = VDDA/2, 1 mV initial imbalance), with vco_core from its extracted layout and the other blocks and the sequencer's cells from their schematics. It comes from `make datasheet-top datasheet-waves` at commit e5f82c7, which holds the present circuit (Datasheet plots, Runs). The swing reaches 90% 32.7 ns after EN against the final 1.66 Vppd across the tank, and it steps up by about 4% when HOLD falls at READY (75.6 ns).
 
 ## Frequency after EN
 

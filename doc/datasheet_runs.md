@@ -1,23 +1,25 @@
 # Datasheet plots
 
-The datasheet shows three plots of the whole VCO and one of the phase-noise model. The tuning curves of every trim code, the start-up from EN with the sequencer's outputs and the frequency over the first 2 us after EN are simulations in which vco_core is its extracted layout (Magic's netlist, capacitance only, fingers joined) and the other blocks (bias, buffer, sequencer cells, inductor models) are their schematics. The phase noise against offset is the model's, evaluated on the figures of the model bench's run. The datasheet's electrical table and the README's results table are written from one sign-off run by `make results-tables`.
+The datasheet shows three plots of the whole VCO and one of the phase-noise model. The tuning curves of every trim code, the start-up from EN with the sequencer's outputs and the frequency over the first 2.5 us after EN are simulations in which vco_core is its extracted layout (Magic's netlist, capacitance only, fingers joined) and the other blocks (bias, buffer, sequencer cells, inductor models) are their schematics. The phase noise against offset is the model's, evaluated on the figures of the model bench's run. The datasheet's electrical table and the README's results table are written from one sign-off run by `make results-tables`.
 
-The runs are too long for CI and are repeated by make. The PNGs are committed together with the scripts that draw them.
+The runs are too long for CI and are repeated by make. The PNGs are committed together with the scripts that draw them, and each names in its footnote the commit its run was made at and the command that made it.
 
 ```
-make datasheet-runs    # about 70 min on 3 cores
-make datasheet-plots   # seconds; fails if a run's output is missing
+make datasheet-runs                # about 40 min on 2 cores
+make longrun                       # about 3 hours on 3 cores (doc/longrun.md)
+make datasheet-plots COMMIT=hash   # seconds; fails if a run's output is missing
 ```
 
 | Target | Runs | Writes |
 |---|---|---|
 | datasheet-top | `signoff sim signoff/vco.toml top --corner tt` | the top decks (run.sp) of both bands |
-| datasheet-waves | run 1 of each top deck again (`python3 -m cuyra.datasheet`): 150 ns in the low band, 2 us in both bands | waves.txt, after_en.txt |
+| datasheet-waves | run 1 of the low band's top deck again (`python3 -m cuyra.datasheet`), 150 ns | waves.txt |
 | datasheet-tuning | `signoff sim datasheet/vco_datasheet.toml tuning --corner tt,ss_hot,ff_hot --at band=0,1` | tuning.csv in each run folder |
+| longrun | run 1 to 2.5 us with reltol = 1e-6 (doc/longrun.md) | startup.txt and wake_gates.txt in each run folder |
 | datasheet-plots | scripts/plot_tuning.py, scripts/plot_startup.py, scripts/plot_frequency_after_en.py, scripts/plot_phase_noise.py | doc/tuning_curves.png, doc/startup.png, doc/frequency_after_en.png, doc/phase_noise.png |
 | results-tables | scripts/results_tables.py on `VALUES` (one or more values.csv) with `RUN` naming the run | the generated blocks of doc/datasheet.md and README.md |
 
-The runs go to `build/datasheet` unless `DATASHEET_DIR` is given. The phase-noise plot reads the model bench's folders of a whole sign-off run (`build/signoff/vco/spec/model` unless `PHASE_NOISE_RUN` is given). The top run ends with a failed verdict because the open row wake_frequency misses, so its exit status is ignored and the next step fails if a deck is missing.
+The runs go to `build/datasheet` unless `DATASHEET_DIR` is given. The phase-noise plot reads the model bench's folders of a whole sign-off run (`build/signoff/vco/spec/model` unless `PHASE_NOISE_RUN` is given), and the frequency after EN reads make longrun's folders. The top run's exit status is ignored, so that a missed row does not stop the plots, and the next step fails if a deck is missing.
 
 ## Tuning curves
 
@@ -33,7 +35,7 @@ The picture is drawn from the run of 2026-12-24 16:21 UTC in build/ds_final/tuni
 
 ![Start-up from EN](startup.png)
 
-This is run 1 of the top bench (code 1, VTUNE = VDDA/2, start-up from EN with the sequencer's cells) at tt in the low band. `signoff sim` writes the deck, and `cuyra.datasheet` rewrites it to run only run 1 with a wrdata of the tank nodes, EN, FC, HOLD and READY. The envelope is half the peak-to-peak of each whole cycle, and the 90% mark is taken against the mean swing of the last 20 ns of the same run (1.69 Vppd). It reads 32.1 ns after EN, against 32.0 ns from the top bench's post-processing, which takes the final swing from the settled run and EN at 0.15 ns.
+This is run 1 of the top bench (code 1, VTUNE = VDDA/2, start-up from EN with the sequencer's cells) at tt in the low band. `signoff sim` writes the deck, and `cuyra.datasheet` rewrites it to run only run 1 with a wrdata of the tank nodes, EN, FC, HOLD and READY. The envelope is half the peak-to-peak of each whole cycle, and the 90% mark is taken against the mean swing of the last 20 ns of the same run (1.66 Vppd). It reads 32.7 ns after EN (commit e5f82c7), against 32.8 ns from the top bench's post-processing in the same run, which takes the final swing from the settled run and EN at 0.15 ns.
 
 ## Frequency after EN
 
