@@ -148,7 +148,7 @@ READY rises 10 REFCLK cycles after the synchronised EN, which is 70 to 77 ns aft
 
 ![Tuning curves](tuning_curves.png)
 
-The tuning curves (frequency against VTUNE for every trim code, both bands, tt, ss_hot and ff_hot) come from the `tuning` bench with vco_core from its extracted layout and the other blocks from their schematics, run by `make datasheet-tuning` on 2026-12-24 into build/ds_final/tuning (Datasheet plots, Runs). Each point is read from a 20 ns run with the varactor gates started on their oscillating mean, as the band cover row reads its ends. At tt, code 1 runs from 2265 to 2605 MHz in the low band and from 2655 to 3249 MHz in the high band. The curves flatten above about 1.1 V, so most of the tuning happens in the lower two thirds of VTUNE.
+The tuning curves (frequency against VTUNE for every trim code, both bands, tt, ss_hot and ff_hot) come from the `tuning` bench with vco_core from its extracted layout and the other blocks from their schematics, run by `make datasheet-tuning` at commit e5f82c7 (Datasheet plots, Runs). Each point is read from a 20 ns run with the varactor gates started on their oscillating mean, as the band cover row reads its ends. At tt, code 1 runs from 2264 to 2601 MHz in the low band and from 2645 to 3230 MHz in the high band. The curves flatten above about 1.1 V, so most of the tuning happens in the lower two thirds of VTUNE.
 
 At tt with code 1 and VTUNE = VDDA/2 the VCO runs +2.43% above the low band's centre and +1.71% above the high band's, in the run of the electrical table. The model run of the Phase noise section gives a steepest small-signal tuning gain of 838 MHz/V in the low band and 1518 MHz/V in the high band at tt (code 0, the least capacitance).
 

@@ -29,7 +29,7 @@ The `tuning` bench (cuyra/tuning.py) runs the cover bench's deck at 7 VTUNE poin
 
 The grey band in each panel is the specified range. The curves flatten above about 1.1 V at every code because the varactors are then fully on one side of their C-V curve, so most of the tuning happens in the lower two thirds of VTUNE.
 
-The picture is drawn from the run of 2026-12-24 16:21 UTC in build/ds_final/tuning, after the change of C_S.
+The picture is drawn from `make datasheet-tuning` at commit e5f82c7.
 
 ## Start-up
 
