@@ -309,10 +309,11 @@ decks of its own. Its findings are R1 to R5.
        diode's gate ahead of the bias filter. A booster makes REF five times
        as stiff while waking, VB is tied to REF during HOLD, and the buffer's
        tail is doubled (doc/notes/varbias-ss-hot-wake.md, attempts 5 to 8). Met at
-       tt, ss_cold and ff_hot; ss_hot still misses (WAKE_SS_HOT).
+       tt, ss_cold and ff_hot (+0.07 to +0.13%); ss_hot still misses with +0.39% (low
+       band) and +0.57% (high band) after ten recorded attempts.
      - project rows wake_frequency (open for ss_hot) and
        wake_frequency_mismatch, and make longrun (run 1 to 2.5 us with
-       reltol = 1e-6), which has not run yet
+       reltol = 1e-6)
    * - 17: pd at ff_hot: 1.350 of 1.602 uA flowed into IREF through the
        low-threshold PMOS half of the diode's gate switch.
      - product margin, wrong pin description
@@ -340,13 +341,13 @@ decks of its own. Its findings are R1 to R5.
      - None needed in this design: VB's path to the buffer is two switches
        that open when FC falls, and the buffer's output is parked in power-down.
        The reviewer's deck had kept the buffer on VB.
-     - wake_frequency at ff_hot (WAKE_FF) and powerdown_current
+     - wake_frequency at ff_hot (+0.066% and +0.074%) and powerdown_current
    * - R2: off switches parked at VIDLE instead of VDDA add junction
        capacitance, about 15.7 fF differential at ss_hot (about -21 MHz at
        3.25 GHz, high band, code 0).
      - band cover margin
      - None needed: the drawn core's cover margin at ss_hot stays positive.
-     - locked row band_cover (COVER_SS_HOT)
+     - locked row band_cover (40.6 MHz at ss_hot in the low band, the least)
    * - R3: the regular-threshold PMOS half of the IREF diode's gate switch,
        with its well at VDDA, never turns on at ss_cold, and the NMOS half is
        off there too, so the diode closes through about 100 kohm and VGD
@@ -366,7 +367,7 @@ decks of its own. Its findings are R1 to R5.
        against a 0.4 mA budget.
      - budget only
      - Accepted: the supply current stays within the specification's 9 mA
-       (SUPPLY_TT).
+       (7.10 mA at tt in the low band).
      - locked row supply_current
 
 Planted faults
@@ -386,7 +387,8 @@ table names.
    * - The tail takes BAND where it needs its complement, in vco_core's
        schematic and layout (``tail_segment_layout``)
      - loop_gain (signoff/vco.toml)
-     - FAULT_LOOP_GAIN
+     - loop_gain reads 1.69 (low band) and -86.6 (high band) at ss_hot,
+       against 2.5 or more.
    * - The same slip in the schematic alone (``tail_segment_polarity``)
      - lvs (signoff/vco_core.toml); a listed miss in signoff/vco.toml
      - The core is simulated from its layout, so the patched schematic no

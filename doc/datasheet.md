@@ -128,7 +128,7 @@ Figures from the signoff run of signoff/vco.toml and signoff/vco_core.toml in .c
 
 The table is written by `make results-tables` from one sign-off run, the one named above. A row that a run does not hold is marked "not run" and is never counted as met.
 
-Two items are open. The frequency after READY must be within 0.2% of the settled frequency, and it is at ff_hot only. In the sign-off run of the table it reads +0.28% (low band) and +0.39% (high band) at tt, -0.07% in both bands at ff_hot, and up to +3.46% at ss_cold in the high band, because at the slow corners the varactor reference settles only after FC falls. The second is the long-run claim that the short runs read within 0.05% of the final frequency. In the 2.5 us run of `make longrun` (extracted core, other blocks schematic, tt, before the change of C_S) the short readings are 0.06 to 0.08% (low band) and 0.23 to 0.28% (high band) above the frequency at 2.5 us, and the gates are still moving then (Long run, Results). The model's swing agrees with the extracted transient swing within 11.7 to 15.3% over the corners, against the 20% allowed.
+One row is open. The frequency after READY must be within 0.2% of the settled frequency. It is at tt, ss_cold and ff_hot (+0.07 to +0.13%), but at ss_hot it reads +0.39% in the low band and +0.57% in the high band, because the varactor gates are still about 20 mV short of their running value at READY. Ten attempts at it are recorded in the project's notes, and the circuit keeps the best. The long run that checks the settled run against the frequency at 2.5 us is in the Frequency after EN section. The model's swing agrees with the extracted transient swing within 11.7 to 14.9% over the corners, against the 20% allowed.
 
 ## Wake-up sequence
 
@@ -187,7 +187,7 @@ The picture shows each term at that worst point (code 0 at VTUNE = 1.6 V in both
 | Tank, pair and tail | -120.9 dBc/Hz | -117.6 dBc/Hz |
 | FM term of the gate network | -118.5 dBc/Hz | -113.3 dBc/Hz |
 
-The worst over the four corners, in the sign-off run of the electrical table, is -112.0 dBc/Hz (tt, high band), against a limit of -104 dBc/Hz. The FM term of the gate network is the largest below about 1.5 MHz in the low band and 3 MHz in the high band. It changes by about 40 dB a decade and not 20, because the gate noise itself falls with offset through the reference's filter.
+The worst over the four corners, in the sign-off run of the electrical table, is -112.0 dBc/Hz (tt, high band), against a limit of -104 dBc/Hz. At ff_hot the VCO is voltage-limited, so its figures there (-116.3 dBc/Hz in the low band and -112.3 dBc/Hz in the high band) are optimistic by an amount the model cannot give. The differential swing reaches about 0.95 V peak in the low band, and the conducting pair device is left with 0.10 V (low band) and 0.19 V (high band) between drain and source at the swing's peak, against 0.18 to 0.32 V at the other corners (vds_min_v of the top bench, extracted core, commit 5d34e71). The model takes the swing as (2/pi) I_TAIL R_TK, which holds only while the pair switches the whole tail current with room to spare. The FM term of the gate network is the largest below about 1.5 MHz in the low band and 3 MHz in the high band. It changes by about 40 dB a decade and not 20, because the gate noise itself falls with offset through the reference's filter.
 
 ## Layout
 

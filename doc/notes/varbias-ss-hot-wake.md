@@ -67,3 +67,7 @@ The third effect above suggested a stronger hold path that lets go before READY,
 
 The shorter HOLD gave the gates less time than the stronger path gained, and the 800 ohm paths slowed the start-up in the high band. It was taken back, and the circuit keeps attempt 8.
 
+## Attempt 10
+
+If the precharge switches' rectification came from their NMOS halves being weaker than the PMOS halves at ss_hot (the NMOS sees only VDDA less DRIVE, about 0.4 V, on its gate), a low-threshold NMOS half would balance them. XMFPN and XMFNN were made nfet_01v8_lvt at the same size, redrawn and extracted (DRC and LVS clean), on a scratch copy of commit 5d34e71. `signoff sim -j 2 signoff/vco.toml top --corner ss_hot --samples 0` read wake_frequency +0.36% (low band) and +0.52% (high band), against +0.39 and +0.57% without it, with t90 34.3 ns and tail_settle 1.6%. At ff_hot it read +0.065 and +0.073%. So most of the offset at ss_hot does not come from the switches' imbalance, and the change was taken back.
+
