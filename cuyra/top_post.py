@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -86,6 +87,8 @@ def figures(folder, en_ns, vddd):
 WAKE_LIMIT_PCT = 0.2
 SETTLED_LIMIT_PCT = 0.05
 GATE_LIMIT = 0.5e-3
+REACH = 4
+LONG_LOG = "long.log"
 FIT_LIMIT_PCT = 0.02
 LONG_STOP = 2.4e-6
 FINAL_SPAN = 200e-9
@@ -117,22 +120,41 @@ def profile(data, gates, start, step=PROFILE_STEP):
     return rows
 
 
-def gate_fit(rows, skip=1, least_windows=4):
-    """Frequency at the gates' mean on VB, from a straight line through the windows.
+def settled_gates(folder):
+    """Mean of the settled run's two gates (gp_final, gn_final in the long run's log), in mV.
 
-    The converged gates carry no DC (doc/notes/longrun-gates-above-vb.md), so they end on VB,
-    and a few mV on them moves the frequency in proportion."""
+    The settled run starts the gates on VB's DC level, so this is where the long run's gates end
+    once the gate network has settled."""
+    values = {}
+    for line in (Path(folder) / LONG_LOG).read_text(errors="replace").splitlines():
+        match = re.match(r"^(gp_final|gn_final)\s*=\s*(\S+)", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasurementError(f"{folder}: {line.strip()!r} is not a number") from None
+    if set(values) != {"gp_final", "gn_final"}:
+        raise MeasurementError(f"{folder}/{LONG_LOG}: needs gp_final and gn_final")
+    return (values["gp_final"] + values["gn_final"]) / 2 * 1e3
+
+
+def gate_fit(rows, target_mv, skip=1, least_windows=4):
+    """Frequency with the gates' mean at target_mv, from a straight line through the windows.
+
+    Over a few mV the frequency moves in proportion to the gates' mean, and the converged gates
+    carry no DC (doc/notes/longrun-gates-above-vb.md), so they end on VB's DC level."""
     rows = rows[skip:]
     if len(rows) < least_windows:
         raise MeasurementError(f"{len(rows)} windows are too few for the gate fit")
-    offsets = np.array([(row["gp_mv"] + row["gn_mv"]) / 2 - row["vb_mv"] for row in rows])
+    levels = np.array([(row["gp_mv"] + row["gn_mv"]) / 2 for row in rows])
     mhz = np.array([row["mhz"] for row in rows])
-    if np.ptp(offsets) < max(abs(offsets[-1]) / 4, GATE_LIMIT * 1e3):
-        raise MeasurementError(f"gates {offsets[-1]:+.2f} mV off VB at the end and moved only "
-                               f"{np.ptp(offsets):.2f} mV, so the run has no final frequency")
-    slope, intercept = np.polyfit(offsets, mhz, 1)
-    residual = np.max(np.abs(mhz - (intercept + slope * offsets)))
-    return intercept * 1e6, slope, residual
+    span = np.ptp(levels)
+    if span < GATE_LIMIT * 1e3 or abs(target_mv - levels[-1]) > REACH * span:
+        raise MeasurementError(f"gates end {levels[-1] - target_mv:+.2f} mV from their DC level and "
+                               f"moved {span:.2f} mV, so the run has no final frequency")
+    slope, intercept = np.polyfit(levels, mhz, 1)
+    residual = np.max(np.abs(mhz - (intercept + slope * levels)))
+    return (intercept + slope * target_mv) * 1e6, residual
 
 
 def long_figures(folder, en_time, vddd):
@@ -141,31 +163,26 @@ def long_figures(folder, en_time, vddd):
     startup = read_wrdata(folder / STARTUP, ["vdiff", "vready"])
     gates = read_wrdata(folder / WAKE_GATES, ["gp", "gn", "vb"])
     settled = read_wrdata(folder / SETTLED, ["vdiff", "voutd"])
-    time, vdiff = startup["time"], startup["vdiff"]
+    time = startup["time"]
 
-    start, stop = final_window(time)
+    final_window(time)
     ready = ready_time(time, startup["vready"], en_time, vddd / 2)
     rows = profile(startup, gates, ready)
-    offsets = [cycle_mean(time, gates[name] - gates["vb"], vdiff, start, stop)
-               for name in ("gp", "gn")]
-    if max(abs(offset) for offset in offsets) <= GATE_LIMIT:
-        final, fitted = frequency(time, vdiff, start, stop), 0.0
-    else:
-        final, _, residual = gate_fit(rows)
-        fitted = 1.0
+    target = settled_gates(folder)
+    final, residual = gate_fit(rows, target)
 
     worst = max((row["mhz"] * 1e6 for row in rows), key=lambda mhz: abs(mhz - final))
     reading = settled_frequency(settled)
     figures = {
         "final_mhz": final / 1e6,
-        "final_fitted": fitted,
+        "gates_dc_mv": target,
+        "gates_end_mv": (rows[-1]["gp_mv"] + rows[-1]["gn_mv"]) / 2,
+        "fit_residual_mhz": residual,
         "ready_ns": (ready - en_time) * 1e9,
         "wake_err_pct": 100 * (worst - final) / final,
         "settled_mhz": reading / 1e6,
         "settled_err_pct": 100 * (reading - final) / final,
     }
-    if fitted:
-        figures["fit_residual_mhz"] = residual
     return figures, rows
 
 
@@ -194,7 +211,7 @@ def long_report(top_folder, runs, en_ns=EN_NS):
         for row in rows:
             print(f"{name} from {row['start_ns']:6.0f} ns: {row['mhz']:9.3f} MHz, "
                   f"gp {row['gp_mv']:8.2f} mV, gn {row['gn_mv']:8.2f} mV, vb {row['vb_mv']:8.2f} mV")
-        if figures["final_fitted"] and figures["fit_residual_mhz"] > FIT_LIMIT_PCT / 100 * figures["final_mhz"]:
+        if figures["fit_residual_mhz"] > FIT_LIMIT_PCT / 100 * figures["final_mhz"]:
             print(f"top_post: {name}: the gate fit misses a window by "
                   f"{figures['fit_residual_mhz']:.4f} MHz, beyond {FIT_LIMIT_PCT}%", file=sys.stderr)
             failed = True

@@ -33,7 +33,7 @@ def track(run):
     centres, values = datasheet.frequency_track(time, vdiff, start, start + count * WINDOW, WINDOW)
     final = figures["final_mhz"] * 1e6
     ready = top_post.ready_time(time, data["vready"], EN, top_post.deck_vddd(run) / 2)
-    return {"final": final, "fitted": figures["final_fitted"], "ready": ready,
+    return {"final": final, "ready": ready,
             "within": datasheet.settle_into(centres, values, final, TOLERANCE),
             "centres": centres, "values": values}
 
@@ -59,7 +59,7 @@ def main(argv=None):
         result = results[band]
         final = result["final"]
         ns = lambda value: (value - EN) * 1e9
-        how = "gates' mean on VB, fitted" if result["fitted"] else "last 200 ns"
+        how = "gates at their DC level, fitted"
         panel.axhspan((1 - TOLERANCE) * final / 1e6, (1 + TOLERANCE) * final / 1e6, color="C2",
                       alpha=0.2, label="final +-0.2%")
         panel.axhline(final / 1e6, color="C2", linewidth=0.8, label=f"final {final / 1e6:.1f} MHz ({how})")

@@ -375,15 +375,22 @@ def write_wrdata(path, time, columns):
     np.savetxt(path, rows, fmt=" %.10e")
 
 
-def long_case(folder, early_mhz, final_mhz, settled_mhz, stop=2.5e-6, gates=True,
-              gate_offset=0.0, names=("tt_band_0", "tt_band_1_x_1.0", "ss_cold_band_1")):
-    """Long runs of run 1: early_mhz until 1 us and final_mhz after, READY at 75.15 ns."""
+def long_case(folder, final_mhz=500.0, slope_mhz_per_mv=0.05, offset_mv=8.0, tau=4.6e-6,
+              settled_mhz=500.0, bend=0.0, stop=2.5e-6, gates=True, log=True, dc_mv=1500.0,
+              names=("tt_band_0", "tt_band_1_x_1.0", "ss_cold_band_1")):
+    """Long runs of run 1: the gates' mean starts offset_mv under dc_mv and rises with tau, the
+    frequency following it (slope_mhz_per_mv, plus bend MHz/mV^2); VB sags 3 mV and comes back;
+    READY at 75.15 ns. The log gives the settled run's gates at dc_mv."""
     step = 0.1e-9
     t = np.arange(0, round(stop / step) + 1) * step
-    f = np.where(t < 1e-6, early_mhz, final_mhz) * 1e6
+    offset = offset_mv * np.exp(-t / tau)
+    f = (final_mhz + slope_mhz_per_mv * offset + bend * offset ** 2) * 1e6
     vdiff = 0.9 * np.sin(2 * math.pi * np.cumsum(f) * step + 0.3)
     vready = np.where(t < 75.15e-9, 0.0, 1.8)
-    gp = 1.50 + 0.3 * vdiff + np.where(t < 1e-6, 0.004, gate_offset)
+    mean = dc_mv * 1e-3 - offset * 1e-3
+    gp = mean + 0.3 * vdiff + 0.4e-3
+    gn = 2 * mean - gp
+    vb = dc_mv * 1e-3 - 3e-3 * np.sin(math.pi * t / 5e-6)
     t_settled = np.arange(0, 70e-9 + step / 2, step)
     settled = 0.9 * np.sin(2 * math.pi * settled_mhz * 1e6 * t_settled)
 
@@ -394,7 +401,10 @@ def long_case(folder, early_mhz, final_mhz, settled_mhz, stop=2.5e-6, gates=True
         write_wrdata(run / "startup.txt", t, [vdiff, vready])
         write_wrdata(run / "settled.txt", t_settled, [settled, 0.5 * settled])
         if gates:
-            write_wrdata(run / "wake_gates.txt", t, [gp, 3.0 - gp, np.full_like(t, 1.5)])
+            write_wrdata(run / "wake_gates.txt", t, [gp, gn, vb])
+        if log:
+            (run / "long.log").write_text(f"gp_final            =  {dc_mv * 1e-3 + 0.4e-3:.6e} from= 4e-08\n"
+                                          f"gn_final            =  {dc_mv * 1e-3 - 0.4e-3:.6e} from= 4e-08\n")
     return folder
 
 
@@ -402,89 +412,68 @@ RUNS = ["tt_band_0", "tt_band_1", "ss_cold_band_1"]
 
 
 def test_long_figures_known_answers(tmp_path):
-    folder = long_case(tmp_path, 501.0, 500.0, 500.2)
+    folder = long_case(tmp_path, settled_mhz=500.2)
     figures, rows = top_post.long_figures(folder / "spec/top/tt_band_0", 0.15e-9, 1.8)
-    assert figures["final_mhz"] == pytest.approx(500.0, abs=0.01)
+    assert figures["final_mhz"] == pytest.approx(500.0, abs=0.005)
+    assert figures["gates_dc_mv"] == pytest.approx(1500.0, abs=1e-3)
+    assert figures["gates_end_mv"] == pytest.approx(1500.0 - 8.0 * math.exp(-2.35 / 4.6), abs=0.2)
     assert figures["ready_ns"] == pytest.approx(75.0, abs=0.2)
-    assert figures["wake_err_pct"] == pytest.approx(0.2, abs=2e-3)
+    assert figures["wake_err_pct"] == pytest.approx(100 * 0.05 * 8.0 * math.exp(-0.2 / 4.6) / 500,
+                                                    abs=0.01)
     assert figures["settled_mhz"] == pytest.approx(500.2, abs=0.01)
     assert figures["settled_err_pct"] == pytest.approx(0.04, abs=2e-3)
+    assert figures["fit_residual_mhz"] < 0.005
     assert rows[0]["start_ns"] == pytest.approx(75.15, abs=0.2)
-    assert rows[0]["gp_mv"] == pytest.approx(1504.0, abs=0.01)
-    assert rows[0]["gn_mv"] == pytest.approx(1496.0, abs=0.01)
-    assert rows[-1]["gp_mv"] == pytest.approx(1500.0, abs=0.01)
-    assert rows[-1]["vb_mv"] == pytest.approx(1500.0, abs=0.01)
+    assert (rows[0]["gp_mv"] + rows[0]["gn_mv"]) / 2 == pytest.approx(1500.0 - 7.6, abs=0.3)
+    assert rows[0]["gp_mv"] - rows[0]["gn_mv"] == pytest.approx(0.8, abs=0.01)
 
 
 def test_long_figures_take_the_worst_window_of_either_sign(tmp_path):
-    for early, sign in ((499.0, -1), (501.0, 1)):
-        folder = long_case(tmp_path / str(early), early, 500.0, 500.0)
+    for slope, sign in ((-0.05, -1), (0.05, 1)):
+        folder = long_case(tmp_path / str(slope), slope_mhz_per_mv=slope)
         figures, _ = top_post.long_figures(folder / "spec/top/tt_band_0", 0.15e-9, 1.8)
-        assert figures["wake_err_pct"] == pytest.approx(sign * 0.2, abs=2e-3)
+        assert figures["final_mhz"] == pytest.approx(500.0, abs=0.005)
+        assert np.sign(figures["wake_err_pct"]) == sign
 
 
-def decay_case(folder, final_mhz, slope_mhz_per_mv, offset_mv, tau, bend=0.0):
-    """Gates starting offset_mv off VB and decaying with tau, the frequency following them
-    (plus bend MHz/mV^2), READY at 75.15 ns."""
-    step = 0.1e-9
-    t = np.arange(0, round(2.5e-6 / step) + 1) * step
-    offset = offset_mv * np.exp(-t / tau)
-    f = (final_mhz + slope_mhz_per_mv * offset + bend * offset ** 2) * 1e6
-    vdiff = 0.9 * np.sin(2 * math.pi * np.cumsum(f) * step + 0.3)
-    vready = np.where(t < 75.15e-9, 0.0, 1.8)
-    gp = 1.50 + 0.3 * vdiff + offset * 1e-3
-    run = folder / "spec" / "top" / "tt_band_1"
-    run.mkdir(parents=True)
-    (run / "run.sp").write_text("* run at tt\n.param vdd=1.8\n.param vddd=1.8\n.end\n")
-    write_wrdata(run / "startup.txt", t, [vdiff, vready])
-    t_settled = np.arange(0, 70e-9 + step / 2, step)
-    settled = 0.9 * np.sin(2 * math.pi * final_mhz * 1e6 * t_settled)
-    write_wrdata(run / "settled.txt", t_settled, [settled, 0.5 * settled])
-    write_wrdata(run / "wake_gates.txt", t, [gp, 3.0 + 2 * offset * 1e-3 - gp, np.full_like(t, 1.5)])
-    return run
-
-
-def test_long_figures_fit_the_gates_onto_vb(tmp_path):
-    run = decay_case(tmp_path, 500.0, 0.05, 8.0, 4.6e-6)
-    figures, rows = top_post.long_figures(run, 0.15e-9, 1.8)
-    assert figures["final_fitted"] == 1.0
-    assert figures["final_mhz"] == pytest.approx(500.0, abs=0.005)
-    assert figures["wake_err_pct"] == pytest.approx(100 * 0.05 * 8.0 * math.exp(-75e-9 / 4.6e-6) / 500,
-                                                    abs=0.01)
-    assert figures["fit_residual_mhz"] < 0.005
-    assert rows[-1]["gp_mv"] - rows[-1]["vb_mv"] > 0.5
-
-
-def test_long_report_fails_a_bent_fit(tmp_path, capsys):
-    run = decay_case(tmp_path, 500.0, 0.05, 30.0, 1.0e-6, bend=0.02)
-    assert top_post.long_report(tmp_path, ["tt_band_1"]) == 1
-    assert "gate fit misses a window" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("early, settled, result", [
-    (500.9, 500.2, 0),
-    (501.1, 500.2, 1),
-    (498.9, 500.2, 1),
-    (500.9, 500.3, 1),
-    (500.9, 499.7, 1),
+@pytest.mark.parametrize("slope, settled, result", [
+    (0.10, 500.2, 0),
+    (0.15, 500.2, 1),
+    (-0.15, 500.2, 1),
+    (0.10, 500.3, 1),
+    (0.10, 499.7, 1),
 ])
-def test_long_report_holds_both_readings_to_their_limits(tmp_path, capsys, early, settled, result):
-    folder = long_case(tmp_path, early, 500.0, settled)
+def test_long_report_holds_both_readings_to_their_limits(tmp_path, capsys, slope, settled, result):
+    folder = long_case(tmp_path, slope_mhz_per_mv=slope, settled_mhz=settled)
     assert top_post.long_report(folder, RUNS) == result
     lines = capsys.readouterr().out.splitlines()
-    assert "ss_cold_band_1 final_mhz = 500.0000" in lines
+    finals = [float(line.split("=")[1]) for line in lines if line.startswith("ss_cold_band_1 final_mhz")]
+    assert finals == [pytest.approx(500.0, abs=0.005)]
     assert sum(line.startswith("tt_band_0 from ") for line in lines) == 9
 
 
-@pytest.mark.parametrize("change", ["short", "no_gates", "gates_off_vb", "no_vddd", "missing_run"])
+def test_long_report_fails_a_bent_fit(tmp_path, capsys):
+    folder = long_case(tmp_path, offset_mv=30.0, tau=1.0e-6, bend=0.02, names=("tt_band_1",))
+    assert top_post.long_report(folder, ["tt_band_1"]) == 1
+    assert "gate fit misses a window" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("change", ["short", "no_gates", "no_log", "still_gates", "far_from_dc",
+                                    "no_vddd", "missing_run"])
 def test_long_report_fails_on_bad_run(tmp_path, capsys, change):
-    folder = long_case(tmp_path, 500.2, 500.0, 500.1, stop=2.0e-6 if change == "short" else 2.5e-6,
-                       gates=change != "no_gates",
-                       gate_offset=1e-3 if change == "gates_off_vb" else 0.0,
+    folder = long_case(tmp_path, stop=2.0e-6 if change == "short" else 2.5e-6,
+                       gates=change != "no_gates", log=change != "no_log",
+                       tau=1e-3 if change == "still_gates" else 4.6e-6,
+                       offset_mv=80.0 if change == "far_from_dc" else 8.0,
+                       slope_mhz_per_mv=0.005 if change == "far_from_dc" else 0.05,
                        names=("tt_band_0", "tt_band_1") if change == "missing_run" else
                        ("tt_band_0", "tt_band_1_x_1.0", "ss_cold_band_1"))
     if change == "no_vddd":
         (folder / "spec/top/ss_cold_band_1/run.sp").write_text("* run\n.end\n")
+    if change == "far_from_dc":
+        for name in ("tt_band_0", "tt_band_1_x_1.0", "ss_cold_band_1"):
+            (folder / "spec/top" / name / "long.log").write_text(
+                "gp_final = 1.9000e+00\ngn_final = 1.9000e+00\n")
     assert top_post.long_report(folder, RUNS) == 1
     captured = capsys.readouterr()
     assert "ss_cold_band_1 final_mhz" not in captured.out

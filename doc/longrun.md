@@ -12,13 +12,13 @@ This lets signoff write the top decks at tt and ss_cold, then runs run 1 of thre
 
 | Figure | What it is | Limit |
 |---|---|---|
-| final_mhz | frequency over the last 200 ns if both gates' means are within 0.5 mV of VB there, otherwise the frequency at the gates' mean on VB from a straight line through the windows after the first (final_fitted = 1) | the line misses no window by more than 0.02% |
+| final_mhz | frequency with the gates' mean at its DC level, from a straight line through the 250 ns windows after the first against the gates' mean | the line misses no window by more than 0.02% |
 | wake_err_pct | the window from READY on that is furthest from final_mhz | 0.2% |
 | settled_err_pct | the top bench's settled run (35 to 70 ns of its own run) against final_mhz | 0.05% |
 
 It exits with 1 when a figure is beyond its limit or a run has no final frequency.
 
-The tighter reltol is there because at the default reltol of 1e-3 the varactors' charge error puts tens of nA of DC on the gates, which over microseconds moves them by tens of mV through 0.5 Mohm. At reltol = 1e-6 less than 2 nA is left (doc/notes/longrun-gates-above-vb.md). The gates have no DC path but their resistors, so the final frequency is the one with their mean on VB. With the gate network's 4.6 us time constant a few mV are still left at 2.5 us, and over a few mV the frequency moves in proportion to the gates' mean, so the windows give it by a straight line. A run whose gates move less than a quarter of what is left at the end, or less than 0.5 mV, gives none.
+The tighter reltol is there because at the default reltol of 1e-3 the varactors' charge error puts tens of nA of DC on the gates, which over microseconds moves them by tens of mV through 0.5 Mohm. At reltol = 1e-6 less than 2 nA is left (doc/notes/longrun-gates-above-vb.md). The gates have no DC path but their resistors, so they end on VB's DC level, which the top bench's settled run reads as the gates' mean (gp_final, gn_final, within 1 mV of VB at the DC operating point). VB itself is not there at 2.5 us. It was tied to the boosted reference during HOLD and sags a few mV while it charges the gates, so a reading taken when the gates meet VB would not be final either. Over a few mV the frequency moves in proportion to the gates' mean, so the windows give the frequency at the DC level by a straight line. A run whose gates move less than 0.5 mV, or end more than four times their movement away from the DC level, gives none.
 
 ## Results
 
