@@ -56,7 +56,7 @@ Note that the frequency is still falling at 2 us in both bands (by 0.12% from 10
 
 `scripts/plot_phase_noise.py` evaluates the model's own functions (cuyra/phase_noise.py) from 10 kHz to 10 MHz at the worst point that the model bench names in its command.log, in both bands at tt. The tank, pair and tail terms are rebuilt from the printed R_TK, C_TOT, I_TAIL, F_pair and F_tail, with the temperature from the run's header.spice. The FM term takes the gate noise spectrum that the bench writes for that point (gate_spectrum_c<code>_<lo|hi>.txt, 5 points a decade) and the worst point's own tuning gain (kvco_worst_mhz_per_v). The script fails unless the rebuilt point gives the bench's printed pn_dbc, pn3_dbc and pn_fm_dbc at 1 MHz within 0.03 dB, because the printed figures are rounded to 4 or 5 digits. Model runs made before the bench printed kvco_worst_mhz_per_v (such as build/dev/model_new, which drew the committed picture) no longer load.
 
-The picture in the project is drawn from build/dev/model_new/spec/model (`signoff sim signoff/vco.toml model --corner tt --samples 0`, 2026-12-24 15:34 UTC), after the change of C_S. Its figures at 1 MHz are those of the model run before the change, because C_S enters none of the model's terms.
+The picture in the project is drawn from the model bench's folders of .ci/run at commit 4683d51 (`scripts/plot_phase_noise.py build/signoff/vco/spec/model doc/phase_noise.png --commit 4683d51`).
 
 ## Results tables
 

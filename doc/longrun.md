@@ -22,6 +22,18 @@ The tighter reltol is there because at the default reltol of 1e-3 the varactors'
 
 ## Results
 
-The target has not been run on the present circuit. At reltol = 1e-6 each run takes about 2.8 hours on one core (measured as 61 minutes for 800 ns at tt in the low band, doc/notes/longrun-gates-above-vb.md), which did not fit in the session that built it. The open item longrun in signoff/pending stays until it has run.
+`make longrun` at commit c949da3 (the present circuit; later commits change only comments, documents and the readers), on 3 cores beside other runs, about 3.5 hours of CPU time per run. Its readings are those of cuyra/top_post.py at commit 4683d51 (`python3 -m cuyra.top_post --en-ns 0.15 --long build/signoff/longrun/top --runs ...`), extracted core, other blocks schematic, code 1, VTUNE = VDDA/2.
 
-The runs before it read the settled run's gates at the default reltol. On the extracted core before the wake-up repair (tt, code 1, VTUNE = 0.9 V, 2.5 us settled run) the short readings sat 0.06 to 0.08% (low band) and 0.23 to 0.28% (high band) above the frequency at 2.5 us, while the gates climbed 3 to 11 mV above VB. That climb was the charge error above, and those figures are not the circuit's.
+| Run | READY | From READY on | Gates' mean, at READY and at 2.5 us | VB, at READY and at 2.5 us | Settled run's gates | Settled run |
+|---|---|---|---|---|---|---|
+| tt, low band | 75.7 ns | 2561.30 falling to 2560.65 MHz | 1227.05, 1229.67 mV | 1240.29, 1233.67 mV | 1236.14 mV | 2558.97 MHz |
+| ss_cold, high band | 76.0 ns | 3043.19 falling to 3038.91 MHz | 1320.19, 1324.80 mV | 1344.86, 1336.05 mV | 1323.60 mV | 3043.81 MHz |
+TT_BAND_1_ROW
+
+The frequency follows the gates' mean along a straight line to within 0.003 MHz over every window after the first (-0.246 MHz/mV at tt in the low band, -0.93 MHz/mV at ss_cold in the high band), so it is the gates that set it. Neither run has settled at 2.5 us. VB, tied to the boosted reference during HOLD, sags as it charges the gates, and the gap between them falls from 13.2 to 4.0 mV at tt and from 24.7 to 11.2 mV at ss_cold over the run, more slowly towards the end.
+
+At tt in the low band the reading works as intended. With the gates taken to the settled run's level the final frequency is 2559.05 MHz, the frequency from READY on stays within +0.088% of it (wake_err_pct) and the settled run reads -0.003% from it (settled_err_pct). A single exponential through the gates' windows ends them at 1231.0 mV instead (2560.30 MHz), but it puts VB's end at 1232.9 mV, so it does not describe the network. The two readings are 0.05% apart, and both keep the wake-up within 0.2%.
+
+At ss_cold in the high band the reading does not hold. The settled run's gates sit at 1323.6 mV, 26 mV under the VB that the settled run starts from, and the long run's gates are already 1.2 mV past that level at 2.5 us and still rising by about 0.45 mV in each 250 ns. `top_post` prints a final frequency of 3040.08 MHz and fails on settled_err_pct (+0.123%), but that figure is an extrapolation backwards and not a final value. A single exponential through the gates ends them at 1330.0 mV (3033.96 MHz), which would put the frequency after READY +0.30% above the final, beyond 0.2%, and the settled run +0.33% above it. So at ss_cold the top bench's wake_frequency (+0.13%) compares against a settled run that is itself not at the DC level, and the long run shows the frequency after READY probably more than 0.2% away from where it ends. The open item longrun stays, with these figures.
+
+The runs before this one read the settled run's gates at the default reltol. On the extracted core before the wake-up repair (tt, code 1, VTUNE = 0.9 V, 2.5 us settled run) the short readings sat 0.06 to 0.08% (low band) and 0.23 to 0.28% (high band) above the frequency at 2.5 us, while the gates climbed 3 to 11 mV above VB. That climb was the charge error above, and those figures are not the circuit's.
