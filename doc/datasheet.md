@@ -167,14 +167,14 @@ The picture is run 1 of the top bench at tt in the low band (code 1, VTUNE = VDD
 
 ![Frequency after EN](frequency_after_en.png)
 
-The same run stretched to 2 us in both bands, from the same runs as the start-up picture (extracted core, other blocks schematic). The frequency is the mean over 5 ns windows of the differential tank voltage.
+Run 1 of the top bench stretched to 2.5 us with reltol = 1e-6 (`make longrun` at commit c949da3, extracted core, other blocks schematic, tt, code 1, VTUNE = VDDA/2). The frequency is the mean over 5 ns windows of the differential tank voltage. The final frequency is the one with the varactor gates at their DC level, which the gate network reaches only after several microseconds, so it is read from a straight line through the frequency against the gates' mean (Long run in the project's documents).
 
-| Band | While HOLD is high | 10 ns after READY | Last 200 ns | Within 0.2% from |
-|---|---|---|---|---|
-| 0 | 2591 to 2616 MHz | 2567.8 MHz | 2565.0 MHz | 79.1 ns |
-| 1 | 3224 to 3272 MHz | 3190.8 MHz | 3187.9 MHz | 80.1 ns |
+| Band | While FC and HOLD are high | 10 ns after READY | At 2.5 us | Final | Within 0.2% from |
+|---|---|---|---|---|---|
+| 0 | 2565 to 2594 MHz | 2561.1 MHz | 2560.6 MHz | 2559.1 MHz | 80.6 ns |
+| 1 | 3156 to 3217 MHz | 3165.6 MHz | 3165.8 MHz | 3163.6 MHz | 81.2 ns |
 
-Note that the frequency is still drifting down at 2 us (by 0.12% from 100 ns to 2 us in the low band and 0.09% in the high band), because the varactors rectify the swing and their gates settle slowly.
+From READY on the frequency stays within +0.088% (low band) and +0.095% (high band) of the final value at tt. At ss_cold in the high band the same run ends with the gates still rising and gives no final value. An exponential fit puts the frequency after READY about 0.3% above where it ends, which is more than the 0.2% that the wake-up row allows, and this is on the project's list of open items.
 
 ## Phase noise
 

@@ -41,14 +41,7 @@ This is run 1 of the top bench (code 1, VTUNE = VDDA/2, start-up from EN with th
 
 ![Frequency after EN](frequency_after_en.png)
 
-The same run 1, stretched to 2 us, in both bands. The frequency is the mean over consecutive 5 ns windows of the rising zero crossings of the differential tank voltage (`cuyra.datasheet.frequency_track`), starting once the swing has passed 10% of its final value. The settled value is the mean over the last 200 ns, and the time within 0.2% is the centre of the first window after which every window stays inside that band.
-
-| Band | While HOLD is high | 10 ns after READY | Last 200 ns | Within 0.2% from |
-|---|---|---|---|---|
-| 0 | 2591 to 2616 MHz | 2567.8 MHz | 2565.0 MHz | 79.1 ns |
-| 1 | 3224 to 3272 MHz | 3190.8 MHz | 3187.9 MHz | 80.1 ns |
-
-Note that the frequency is still falling at 2 us in both bands (by 0.12% from 100 ns to 2 us in band 0 and 0.09% in band 1), so "settled" here means the end of this run and not a final value. This is the gate drift recorded in doc/longrun.md, whose run from settled gates (before the change of C_S) ended at 2585.5 MHz and 3209.2 MHz at 2.5 us.
+`scripts/plot_frequency_after_en.py` reads make longrun's runs at tt in both bands. The frequency is the mean over consecutive 5 ns windows of the rising zero crossings of the differential tank voltage (`cuyra.datasheet.frequency_track`), starting once the swing has passed 10% of its final value. The final value is the long run's final_mhz (`cuyra.top_post.long_figures`), the frequency with the gates' mean at the settled run's gate level, and the time within 0.2% is the centre of the first window after which every window stays inside that band. The picture is drawn from `make longrun` at commit c949da3 with the readers of commit 4683d51.
 
 ## Phase noise
 
@@ -83,6 +76,12 @@ The source column follows the bench. The model bench's rows are "model", rows of
 | 2026-12-24 16:21 | `scripts/plot_tuning.py build/ds_final/tuning doc/tuning_curves.png` | build/ds_final/tuning | seconds | passed; at tt code 1 spans 2265.5 to 2604.5 MHz (low band) and 2655.4 to 3248.8 MHz (high band) |
 | 2026-12-24 16:43 | `scripts/plot_startup.py` and `scripts/plot_frequency_after_en.py` on build/ds_final | build/ds_final/top | seconds | passed; 90% swing 32.1 ns and READY 75.6 ns after EN; settled 2565.0 and 3187.9 MHz, within 0.2% from 79.1 and 80.1 ns |
 | 2026-12-24 18:30 | `scripts/results_tables.py` on the two values.csv of .ci/run at commit d4b5922 (copied to build/ci_values) | build/ci_values | under 1 s | passed; 54 lines: 49 met, 1 stretch met, 2 stretch lines missed (the start-up stretch goal of 40 ns, 3 of its 8 values above it, worst 53.8 ns at ss_cold in the high band), 2 open (wake_frequency and its mismatch row). The tables in doc/datasheet.md and README.md are this run's |
+| 2026-12-25 02:16 | datasheet-top, the 150 ns waves run and `make datasheet-tuning DATASHEET_JOBS=2` at commit e5f82c7 (the steps of datasheet-runs, by hand) | a worktree's build/datasheet | about 75 min on 2 cores beside other runs | top decks written; waves exit 0; tuning passed, 168 points, none failed |
+| 2026-12-25 02:43 | `scripts/plot_startup.py` on that run | build/datasheet/top/spec/top/tt_band_0 | seconds | passed; 90% swing 32.7 ns and READY 75.6 ns after EN, final swing 1661 mVppd |
+| 2026-12-25 03:30 | `scripts/plot_tuning.py` on that run | build/datasheet/tuning | seconds | passed; at tt code 1 spans 2263.5 to 2601.2 MHz (low band) and 2645.3 to 3230.1 MHz (high band) |
+| 2026-12-25 02:10 to 06:03 | `make longrun` at commit c949da3 | a worktree's build/signoff/longrun/top | about 3.6 h of CPU time per run, three runs on 3 cores | all three ngspice runs exit 0; the target's own reader (then still the first version) failed on every run; the readers of commit 4683d51 give the figures in the Long run record |
+| 2026-12-25 06:08 | `scripts/plot_frequency_after_en.py` on that run, `--commit c949da3` | build/signoff/longrun/top | seconds | passed; final 2559.05 and 3163.57 MHz, within 0.2% from 80.6 and 81.2 ns |
+| 2026-12-25 06:00 | `scripts/plot_phase_noise.py` on the model folders of .ci/run at commit 4683d51 | build/signoff/vco/spec/model | seconds | passed; -116.49 and -112.06 dBc/Hz at 1 MHz (three terms -120.76 and -117.62, FM -118.52 and -113.47) |
+| 2026-12-25 06:00 | `scripts/results_tables.py` on the two values.csv of .ci/run at commit 4683d51 | build/signoff/vco and vco_core | under 1 s | first failed, exit 1, because iref_powerdown and oxide_all were in no group; with their groups added, 57 lines: 52 met, 2 stretch met, 1 stretch missed (startup_stretch, 40.11 ns at ss_cold in the high band), 2 open (wake_frequency at ss_hot) |
 
-The start-up and frequency-after-EN plots were first drawn by `make datasheet-plots DATASHEET_DIR=build/helper_plots/datasheet` and then redrawn from build/ds_final after the change of C_S. The tuning plot, the phase-noise plot and the results tables were made by the commands in their rows.
-
+Every plot in doc/ was redrawn in the session of 2026-12-25 from the runs in the last rows, and its footnote names the commit and command.

@@ -28,11 +28,11 @@ The tighter reltol is there because at the default reltol of 1e-3 the varactors'
 |---|---|---|---|---|---|---|
 | tt, low band | 75.7 ns | 2561.30 falling to 2560.65 MHz | 1227.05, 1229.67 mV | 1240.29, 1233.67 mV | 1236.14 mV | 2558.97 MHz |
 | ss_cold, high band | 76.0 ns | 3043.19 falling to 3038.91 MHz | 1320.19, 1324.80 mV | 1344.86, 1336.05 mV | 1323.60 mV | 3043.81 MHz |
-TT_BAND_1_ROW
+| tt, high band | 75.7 ns | 3166.56 falling to 3165.76 MHz | 1228.82, 1231.08 mV | 1240.63, 1234.44 mV | 1236.24 mV | 3163.42 MHz |
 
-The frequency follows the gates' mean along a straight line to within 0.003 MHz over every window after the first (-0.246 MHz/mV at tt in the low band, -0.93 MHz/mV at ss_cold in the high band), so it is the gates that set it. Neither run has settled at 2.5 us. VB, tied to the boosted reference during HOLD, sags as it charges the gates, and the gap between them falls from 13.2 to 4.0 mV at tt and from 24.7 to 11.2 mV at ss_cold over the run, more slowly towards the end.
+The frequency follows the gates' mean along a straight line to within 0.003 MHz over every window after the first (-0.246 MHz/mV at tt in the low band, -0.35 MHz/mV in the high band, -0.93 MHz/mV at ss_cold in the high band), so it is the gates that set it. Neither run has settled at 2.5 us. VB, tied to the boosted reference during HOLD, sags as it charges the gates, and the gap between them falls from 13.2 to 4.0 mV at tt and from 24.7 to 11.2 mV at ss_cold over the run, more slowly towards the end.
 
-At tt in the low band the reading works as intended. With the gates taken to the settled run's level the final frequency is 2559.05 MHz, the frequency from READY on stays within +0.088% of it (wake_err_pct) and the settled run reads -0.003% from it (settled_err_pct). A single exponential through the gates' windows ends them at 1231.0 mV instead (2560.30 MHz), but it puts VB's end at 1232.9 mV, so it does not describe the network. The two readings are 0.05% apart, and both keep the wake-up within 0.2%.
+At tt the reading works as intended. With the gates taken to the settled run's level the final frequency is 2559.05 MHz in the low band and 3163.57 MHz in the high band, the frequency from READY on stays within +0.088% and +0.095% of it (wake_err_pct), and the settled run reads -0.003% and -0.005% from it (settled_err_pct). In the low band a single exponential through the gates' windows ends them at 1231.0 mV instead (2560.30 MHz), but it puts VB's end at 1232.9 mV, so it does not describe the network. The two readings are 0.05% apart, and both keep the wake-up within 0.2%.
 
 At ss_cold in the high band the reading does not hold. The settled run's gates sit at 1323.6 mV, 26 mV under the VB that the settled run starts from, and the long run's gates are already 1.2 mV past that level at 2.5 us and still rising by about 0.45 mV in each 250 ns. `top_post` prints a final frequency of 3040.08 MHz and fails on settled_err_pct (+0.123%), but that figure is an extrapolation backwards and not a final value. A single exponential through the gates ends them at 1330.0 mV (3033.96 MHz), which would put the frequency after READY +0.30% above the final, beyond 0.2%, and the settled run +0.33% above it. So at ss_cold the top bench's wake_frequency (+0.13%) compares against a settled run that is itself not at the DC level, and the long run shows the frequency after READY probably more than 0.2% away from where it ends. The open item longrun stays, with these figures.
 
