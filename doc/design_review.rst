@@ -164,7 +164,11 @@ those runs, 10 to 14 from the reviewer.
        gates moved by that offset.
      - ``make longrun`` (2.5 us), recorded in
        doc/longrun.md. On the first circuit the short readings were 0.16 to
-       0.34% above the final frequency, so the claim is pending (longrun)
+       0.34% above the final frequency. On the present circuit the settled
+       run reads -0.003% (low band) and -0.005% (high band) from the final
+       frequency at tt, but at ss_cold in the high band the settled run's
+       gates sit 26 mV under VB and the long run gives no final frequency,
+       so the claim is pending (longrun)
    * - A precharge strong enough for FC loads the tank, so the swing and the
        rectified gate offset jump when it lets go. With replica offset and
        the tail step the high band sits 0.29 to 0.33% off at READY
