@@ -166,9 +166,9 @@ those runs, 10 to 14 from the reviewer.
        doc/longrun.md. On the first circuit the short readings were 0.16 to
        0.34% above the final frequency. On the present circuit the settled
        run reads -0.003% (low band) and -0.005% (high band) from the final
-       frequency at tt, but at ss_cold in the high band the settled run's
-       gates sit 26 mV under VB and the long run gives no final frequency,
-       so the claim is pending (longrun)
+       frequency at tt, but at ss_cold in the high band the network has not
+       settled at 2.5 us and the long run gives no final frequency, so the
+       claim is pending (longrun)
    * - A precharge strong enough for FC loads the tank, so the swing and the
        rectified gate offset jump when it lets go. With replica offset and
        the tail step the high band sits 0.29 to 0.33% off at READY
@@ -373,6 +373,15 @@ decks of its own. Its findings are R1 to R5.
      - Accepted: the supply current stays within the specification's 9 mA
        (7.10 mA at tt in the low band).
      - locked row supply_current
+   * - L1: make longrun at ss_cold in the high band: VB leaves HOLD on the
+       boosted reference, 21 mV above the reference's DC level, and at 2.5 us
+       the gates are past that level and still rising, so the run gives no
+       final frequency; an exponential fit puts the frequency after READY
+       about +0.30% above its end.
+     - the wake-up rows at ss_cold compare against a level the VCO does not
+       settle at
+     - None yet (doc/notes/longrun-ss-cold-settled.md).
+     - make longrun (doc/longrun.md), open item longrun
 
 Planted faults
 --------------

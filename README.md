@@ -23,7 +23,7 @@ A dual-band NMOS LC VCO on SKY130 for the serializer clock of a burst-mode optic
    vco_seq (SystemVerilog, kit cells): REFCLK, EN --> PU, FC, HOLD, READY
 ```
 
-The varactor gates are AC coupled to the tank and biased from a reference referred to VSS (two diode-connected nfet_01v8 fed by a copy of IREF, 1.24 V at tt) through 0.5 Mohm each, so slow supply changes do not move the frequency and the gate network adds little noise. An off band or trim switch, and C_S's band switch, idles with its channel on VIDLE, a source follower of that reference (about 0.6 V), and every switch driver runs on SVDD, 50 to 70 mV under VDDA, so the tank swing keeps each switch's oxide within 1.98 V in both states (doc/notes/switch-oxide.md). Waking up takes three phases. The reference's current and the wake-up buffer's tail are mirrored from VGD, the IREF diode's own gate ahead of the bias filter, which is up a few nanoseconds after EN, so the reference does not wait for VG. While FC is high (3 REFCLK cycles after EN), the fast-charge replica drives VG, a unity-gain wake-up buffer drives the filter node VB and both gates, and a booster runs four more units of current into four more units of the reference's diodes, so REF keeps its level but is five times as stiff. While HOLD is high (from FC's fall to READY, 7 more cycles), the IREF diode finishes VG past R_F, VB is tied to the boosted reference past its filter, and the gates are held on VB through about 1.6 kohm. The buffer's output sits close to VDDA, so it is off by up to about 40 mV at the slow and fast corners, and the tie to REF takes that off VB before READY. When READY rises the nodes that set the frequency and the swing are left to their own filters.
+The varactor gates are AC coupled to the tank and biased from a reference referred to VSS (two diode-connected nfet_01v8 fed by a copy of IREF, 1.24 V at tt) through 0.5 Mohm each, so slow supply changes do not move the frequency and the gate network adds little noise. An off band or trim switch, and C_S's band switch, idles with its channel on VIDLE, a source follower of that reference (about 0.6 V), and every switch driver runs on SVDD, 50 to 70 mV under VDDA, so the tank swing keeps each switch's oxide within 1.98 V in both states (doc/notes/switch-oxide.md). Waking up takes three phases. The reference's current and the wake-up buffer's tail are mirrored from VGD, the IREF diode's own gate ahead of the bias filter, which is up a few nanoseconds after EN, so the reference does not wait for VG. While FC is high (3 REFCLK cycles after EN), the fast-charge replica drives VG, a unity-gain wake-up buffer drives the filter node VB and both gates, and a booster runs four more units of current into four more units of the reference's diodes, so REF is five times as stiff and nearly keeps its level (VB leaves HOLD 4 mV above its DC level at tt, but about 21 mV above it at ss_cold, which the long run leaves open). While HOLD is high (from FC's fall to READY, 7 more cycles), the IREF diode finishes VG past R_F, VB is tied to the boosted reference past its filter, and the gates are held on VB through about 1.6 kohm. The buffer's output sits close to VDDA, so it is off by up to about 40 mV at the slow and fast corners, and the tie to REF takes that off VB before READY. When READY rises the nodes that set the frequency and the swing are left to their own filters.
 
 ## Getting started
 
@@ -98,7 +98,7 @@ Every figure below comes from the signoff run of signoff/vco.toml and signoff/vc
 | Sequencer slack | 0 or more | 0.0976 to 0.5588 | 0.0976 (tt) | ns | RTL/flow | met |
 <!-- end results -->
 
-READY rises 10 REFCLK cycles after the synchronised EN, 70 to 77 ns after EN. In the top bench the swing is past 90% of its final value well before READY at every corner (the row READY after 90% swing), and the frequency from READY to the end of the run is within 0.2% of the settled run's at tt, ss_cold and ff_hot. At ss_hot it is still 0.4% (low band) and 0.6% (high band) high, because the varactor gates are about 20 mV short of their running value at READY and then settle through the gate network's time constant of about 5 us (doc/notes/varbias-ss-hot-wake.md). Ten attempts at that row are recorded in the note. It stands open in `signoff/pending` with its best figure, beside the listed fault miss tail_segment_polarity, so the vco run ends SIGNOFF OPEN. The long run (doc/longrun.md) confirms the frequency after READY at tt in both bands (within +0.095% of the final frequency) but finds no final frequency at ss_cold in the high band, where the settled run's gates are not at their DC level, and that item is open as well. signoff/vco_core.toml (DRC, LVS, the core-alone row and two faults) ends SIGNOFF PASS. The planted faults and what catches each are listed in doc/design_review.rst, and the long run's method in doc/longrun.md.
+READY rises 10 REFCLK cycles after the synchronised EN, 70 to 77 ns after EN. In the top bench the swing is past 90% of its final value well before READY at every corner (the row READY after 90% swing), and the frequency from READY to the end of the run is within 0.2% of the settled run's at tt, ss_cold and ff_hot. At ss_hot it is still 0.4% (low band) and 0.6% (high band) high, because the varactor gates are about 20 mV short of their running value at READY and then settle through the gate network's time constant of about 5 us (doc/notes/varbias-ss-hot-wake.md). Ten attempts at that row are recorded in the note. It stands open in `signoff/pending` with its best figure, beside the listed fault miss tail_segment_polarity, so the vco run ends SIGNOFF OPEN. The long run (doc/longrun.md) confirms the frequency after READY at tt in both bands (within +0.095% of the final frequency) but finds no final frequency at ss_cold in the high band, where VB leaves HOLD 21 mV above its DC level and has not settled at 2.5 us (doc/notes/longrun-ss-cold-settled.md), and that item is open as well. signoff/vco_core.toml (DRC, LVS, the core-alone row and two faults) ends SIGNOFF PASS. The planted faults and what catches each are listed in doc/design_review.rst, and the long run's method in doc/longrun.md.
 
 ## Phase-noise model
 

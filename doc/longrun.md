@@ -34,6 +34,6 @@ The frequency follows the gates' mean along a straight line to within 0.003 MHz 
 
 At tt the reading works as intended. With the gates taken to the settled run's level the final frequency is 2559.05 MHz in the low band and 3163.57 MHz in the high band, the frequency from READY on stays within +0.088% and +0.095% of it (wake_err_pct), and the settled run reads -0.003% and -0.005% from it (settled_err_pct). In the low band a single exponential through the gates' windows ends them at 1231.0 mV instead (2560.30 MHz), but it puts VB's end at 1232.9 mV, so it does not describe the network. The two readings are 0.05% apart, and both keep the wake-up within 0.2%.
 
-At ss_cold in the high band the reading does not hold. The settled run's gates sit at 1323.6 mV, 26 mV under the VB that the settled run starts from, and the long run's gates are already 1.2 mV past that level at 2.5 us and still rising by about 0.45 mV in each 250 ns. `top_post` prints a final frequency of 3040.08 MHz and fails on settled_err_pct (+0.123%), but that figure is an extrapolation backwards and not a final value. A single exponential through the gates ends them at 1330.0 mV (3033.96 MHz), which would put the frequency after READY +0.30% above the final, beyond 0.2%, and the settled run +0.33% above it. So at ss_cold the top bench's wake_frequency (+0.13%) compares against a settled run that is itself not at the DC level, and the long run shows the frequency after READY probably more than 0.2% away from where it ends. The open item longrun stays, with these figures.
+At ss_cold in the high band the reading does not hold. During HOLD VB is tied to the boosted reference, which sits about 21 mV above the reference's own DC level there (VB 1344.9 mV at READY, against the 1323.6 mV at which the settled run's gates end, within 0.5 mV of VB's DC level; at tt it is 1240.3 against 1236.1 mV). After READY VB falls and the gates rise, and at 2.5 us the gates are already 1.2 mV past the DC level and still rising while VB is 12 mV above it, so the network is far from settled. At the DC gate level the long run's line gives 3040.08 MHz, against the settled run's 3043.81 MHz (+0.123%, which is why `top_post` fails the run), so at ss_cold the frequency does not follow the gates alone over this run, and no final frequency can be read. A single exponential through the gates' windows ends them at 1330.0 mV (3033.96 MHz), which would put the frequency after READY +0.30% above its end. So the top bench's wake_frequency at ss_cold (+0.13%) is not confirmed, and the open item longrun stays with these figures (doc/notes/longrun-ss-cold-settled.md).
 
 The runs before this one read the settled run's gates at the default reltol. On the extracted core before the wake-up repair (tt, code 1, VTUNE = 0.9 V, 2.5 us settled run) the short readings sat 0.06 to 0.08% (low band) and 0.23 to 0.28% (high band) above the frequency at 2.5 us, while the gates climbed 3 to 11 mV above VB. That climb was the charge error above, and those figures are not the circuit's.
