@@ -165,27 +165,6 @@ def tuning_grid(rows, corners, bands, codes, points):
     return grid
 
 
-def after_en(data, window, final_span, tolerance, start_fraction=0.1):
-    """Frequency against time after EN, its final value and when it stays within tolerance.
-
-    The track starts once the swing passes start_fraction of its final value,
-    because the crossings of the first few millivolts say little.
-    """
-    time, vdiff = data["time"], data["vdiff"]
-    vddd = data["en"].max()
-    en = edge_time(time, data["en"], vddd / 2)
-    ready = edge_time(time, data["ready"], vddd / 2, after=en)
-    stop = time[-1]
-    final = frequency(time, vdiff, stop - final_span, stop)
-    centres, swing = envelope(time[time >= stop - final_span], vdiff[time >= stop - final_span])
-    start = swing_time(time, vdiff, swing.mean(), start_fraction)
-    count = int(np.floor((stop - start) / window))
-    centres, values = frequency_track(time, vdiff, start, start + count * window, window)
-    return {"en": en, "ready": ready, "start": start, "final": final,
-            "within": settle_into(centres, values, final, tolerance),
-            "centres": centres, "values": values}
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Writes a run-1 deck from a top deck written by signoff.")
     parser.add_argument("deck", type=Path, help="run.sp of a top run")

@@ -66,26 +66,6 @@ def test_track_refuses_a_short_run():
         datasheet.frequency_track(t, v, 10e-9, 40e-9, 5e-9)
 
 
-def wake_data(stop=400e-9, step=4e-12, vddd=1.8):
-    """EN at 1 ns, READY at 76 ns, 2.6 GHz until READY and 2.5 GHz after, swing full from 20 ns."""
-    t, v = stepped_sine(2.6e9, 2.5e9, 76e-9, stop, step)
-    v = v * np.clip((t - 1e-9) / 19e-9, 1e-3, 1)
-    return {"time": t, "vdiff": v, "en": np.where(t > 1e-9, vddd, 0.0),
-            "fc": np.zeros_like(t), "hold": np.zeros_like(t),
-            "ready": np.where(t > 76e-9, vddd, 0.0)}
-
-
-def test_after_en_on_a_known_wake():
-    result = datasheet.after_en(wake_data(), 5e-9, 100e-9, 0.002)
-    assert result["en"] == pytest.approx(1e-9, abs=5e-12)
-    assert result["ready"] == pytest.approx(76e-9, abs=5e-12)
-    assert result["final"] == pytest.approx(2.5e9, rel=2e-5)
-    # 10% swing at 2.9 ns, windows from there; the first wholly after 76 ns is centred at 80.4 ns
-    assert result["start"] == pytest.approx(2.9e-9, abs=0.5e-9)
-    assert result["within"] == pytest.approx(result["start"] + 15.5 * 5e-9, abs=1e-12)
-    assert result["values"][0] == pytest.approx(2.6e9, rel=2e-5)
-
-
 # deck of run 1
 
 def test_startup_deck_keeps_run_one_only():
