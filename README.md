@@ -98,7 +98,7 @@ Every figure below comes from the signoff run of signoff/vco.toml and signoff/vc
 | Sequencer slack | 0 or more | 0.0976 to 0.5588 | 0.0976 (tt) | ns | RTL/flow | met |
 <!-- end results -->
 
-READY rises 10 REFCLK cycles after the synchronised EN, 70 to 77 ns after EN. In the top bench the swing is past 90% of its final value well before READY at every corner (the row READY after 90% swing), and the frequency from READY to the end of the run is within 0.2% of the settled run's at tt, ss_cold and ff_hot. At ss_hot it is still 0.4% (low band) and 0.6% (high band) high, because the varactor gates are about 20 mV short of their running value at READY and then settle through the gate network's time constant of about 5 us (doc/notes/varbias-ss-hot-wake.md). Ten attempts at that row are recorded in the note. It stands open in `signoff/pending` with its best figure, beside the listed fault miss tail_segment_polarity, so the vco run ends SIGNOFF OPEN. The long run (doc/longrun.md) confirms the frequency after READY at tt in both bands (within +0.095% of the final frequency) but finds no final frequency at ss_cold in the high band, where VB leaves HOLD 21 mV above its DC level and has not settled at 2.5 us (doc/notes/longrun-ss-cold-settled.md), and that item is open as well. signoff/vco_core.toml (DRC, LVS, the core-alone row and two faults) ends SIGNOFF PASS. The planted faults and what catches each are listed in doc/design_review.rst, and the long run's method in doc/longrun.md.
+READY rises 10 REFCLK cycles after the synchronised EN, 70 to 77 ns after EN. In the top bench the swing is past 90% of its final value well before READY at every corner (the row READY after 90% swing), and the frequency from READY to the end of the run is within 0.2% of the settled run's at tt, ss_cold and ff_hot. At ss_hot it is still 0.4% (low band) and 0.6% (high band) high in the run of the table above (extracted core), because the varactor gates are about 20 mV short of their running value at READY and then settle through the gate network's time constant of about 5 us (doc/notes/varbias-ss-hot-wake.md). Ten attempts at that row are recorded in the note. It stands open in `signoff/pending` with its best figure, beside the listed fault miss tail_segment_polarity, so the vco run ends SIGNOFF OPEN. The long run (doc/longrun.md) confirms the frequency after READY at tt in both bands (within +0.095% of the final frequency) but finds no final frequency at ss_cold in the high band, where VB leaves HOLD 21 mV above its DC level and has not settled at 2.5 us (doc/notes/longrun-ss-cold-settled.md), and that item is open as well. signoff/vco_core.toml (DRC, LVS, the core-alone row and two faults) ends SIGNOFF PASS. The planted faults and what catches each are listed in doc/design_review.rst, and the long run's method in doc/longrun.md.
 
 ## Phase-noise model
 

@@ -131,7 +131,7 @@ Figures from the signoff run of signoff/vco.toml and signoff/vco_core.toml in .c
 
 The table is written by `make results-tables` from one sign-off run, the one named above. A row that a run does not hold is marked "not run" and is never counted as met.
 
-One row is open. The frequency after READY must be within 0.2% of the settled frequency. It is at tt, ss_cold and ff_hot (+0.07 to +0.13%), but at ss_hot it reads +0.39% in the low band and +0.57% in the high band, because the varactor gates are still about 20 mV short of their running value at READY. Ten attempts at it are recorded in the project's notes, and the circuit keeps the best. The long run that checks the settled run against the frequency at 2.5 us is in the Frequency after EN section. The model's swing agrees with the extracted transient swing within 11.7 to 14.9% over the corners, against the 20% allowed.
+One row is open. The frequency after READY must be within 0.2% of the settled frequency. In the sign-off run of the table (extracted core) it is at tt, ss_cold and ff_hot (+0.07 to +0.13%), but at ss_hot it reads +0.39% in the low band and +0.57% in the high band, because the varactor gates are still about 20 mV short of their running value at READY. Ten attempts at it are recorded in the project's notes, and the circuit keeps the best. The long run that checks the settled run against the frequency at 2.5 us is in the Frequency after EN section. The model's swing agrees with the extracted transient swing within 11.7 to 14.9% over the corners, against the 20% allowed.
 
 ## Wake-up sequence
 
