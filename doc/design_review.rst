@@ -382,6 +382,11 @@ decks of its own. Its findings are R1 to R5.
        settle at
      - None yet (doc/notes/longrun-ss-cold-settled.md).
      - make longrun (doc/longrun.md), open item longrun
+   * - D1: the documents named neither the loop gain's gm and R_TK nor the
+       settled power-down current, so a reader could judge either wrongly.
+     - documents only
+     - The two rows' conditions and the README now name them.
+     - None (words only)
 
 Planted faults
 --------------

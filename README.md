@@ -102,7 +102,7 @@ READY rises 10 REFCLK cycles after the synchronised EN, 70 to 77 ns after EN. In
 
 ## Phase-noise model
 
-`cuyra/phase_noise.py` is the noise-factor analysis of Tasic, Serdijn and Long, "Spectral Analysis of Phase Noise in Bipolar LC-Oscillators" (Section IV, directly coupled case of Section IV-G), with MOS channel noise in place of shot noise. The model bench (`cuyra/model.py`) simulates at the corner it is called at: R_TK and C_TOT from an AC run of the whole VCO's tank at its operating point, gm from the pair copy's DC transfer (benches/pair_copy.spice, shared with kgain), the pair's drain noise at f0, the tail's noise current into a pinned common source at 2, 4 and 6 f0, and the varactor gates' noise at 1 MHz, all from .noise with the sparse solver and strict pivoting (doc/notes/noise-pivoting.md). L = 4kT G_TK F |Z|^2 / v_S^2 with F = 1 + F_pair + F_tail, plus the FM term K^2 S_vg / (2 df^2) of the gate network, where K is the steepest slope of the code's small-signal tuning curve. It takes the worst of every trim code at both VTUNE ends.
+`cuyra/phase_noise.py` is the noise-factor analysis of Tasic, Serdijn and Long, "Spectral Analysis of Phase Noise in Bipolar LC-Oscillators" (Section IV, directly coupled case of Section IV-G), with MOS channel noise in place of shot noise. The model bench (`cuyra/model.py`) simulates at the corner it is called at: R_TK and C_TOT from an AC run of the whole VCO's tank at its operating point, gm from the pair copy's DC transfer (benches/pair_copy.spice, shared with kgain), the pair's drain noise at f0, the tail's noise current into a pinned common source at 2, 4 and 6 f0, and the varactor gates' noise at 1 MHz, all from .noise with the sparse solver and strict pivoting (doc/notes/noise-pivoting.md). The pair copy's drains move with its input, so its DC transfer gives gm - gds of one device, and R_TK = 1/(Re Y + gm/2) is the tank without the pair. k is the pair's net negative conductance over the tank's loss; a device's full gm with the pair's gds counted as tank loss gives a lower k. L = 4kT G_TK F |Z|^2 / v_S^2 with F = 1 + F_pair + F_tail, plus the FM term K^2 S_vg / (2 df^2) of the gate network, where K is the steepest slope of the code's small-signal tuning curve. It takes the worst of every trim code at both VTUNE ends.
 
 Taking the steepest slope at the VTUNE ends makes the FM term an upper bound, because the tuning curves are steepest near mid-range. The bench therefore also evaluates each code in the middle of its steepest step of the 9-point curve, with every term (tank, pair, tail and FM) taken there and K the slope of that step, and prints the worst of these as pn_kmax_dbc with its code and VTUNE (pn_kmax_code, pn_kmax_vtune_v). pn_dbc stays the worst end with the steepest K. The second point needs its own AC and .noise runs (model_steepest.sp in the run folder), which take about 16 s of CPU time for each band, next to about 80 s for the deck of the tuning curves and the ends.
 

@@ -100,13 +100,13 @@ Figures from the signoff run of signoff/vco.toml and signoff/vco_core.toml in .c
 | Output swing, OUTP - OUTN | BAND = 1, into a CML divider's clock pair and 20 fF, every corner, 10 mismatch samples | 710.4 | 796.4 | 888.5 | mV | 400 or more | extracted layout | met |
 | Supply current | BAND = 0, VDDA + VDDD + IREF, oscillating, tt | 7.104 | 7.104 | 7.104 | mA | 9 or less | extracted layout | met |
 | Supply current | BAND = 1, VDDA + VDDD + IREF, oscillating, tt | 5.591 | 5.591 | 5.591 | mA | 9 or less | extracted layout | met |
-| Power-down current | VDDA + VDDD + IREF, REFCLK running, ff_hot | 0.264 | – | 0.264 | uA | 2 or less | extracted layout | met |
+| Power-down current | settled, VDDA + VDDD + IREF, REFCLK running, ff_hot | 0.264 | – | 0.264 | uA | 2 or less | extracted layout | met |
 | IREF current in power-down | EN low, ff_hot, ff_hot | 0.0002336 | – | 0.0002336 | uA | 0.1 or less | extracted layout | met |
 | Buffer swing, buffer alone | 3.25 GHz into the divider load, ff_hot | 707.2 | – | 707.2 | mV | 480 or more | schematic | met |
 | Buffer tail current | buffer alone, every corner | 1.717 | 1.761 | 1.785 | mA | 1.5 to 2 | schematic | met |
 | Buffer input capacitance | each tank node, every corner | 30.06 | 30.67 | 31.05 | fF | 40 or less | schematic | met |
-| Small-signal loop gain k | BAND = 0, least over trim codes and VTUNE ends, ss_hot | 2.753 | – | 2.753 | – | 2.5 or more | extracted layout | met |
-| Small-signal loop gain k | BAND = 1, least over trim codes and VTUNE ends, ss_hot | 2.589 | – | 2.589 | – | 2.5 or more | extracted layout | met |
+| Small-signal loop gain k | BAND = 0, gm of a pair device less its gds, R_TK of the tank without the pair, least over trim codes and VTUNE ends, ss_hot | 2.753 | – | 2.753 | – | 2.5 or more | extracted layout | met |
+| Small-signal loop gain k | BAND = 1, gm of a pair device less its gds, R_TK of the tank without the pair, least over trim codes and VTUNE ends, ss_hot | 2.589 | – | 2.589 | – | 2.5 or more | extracted layout | met |
 | Envelope ripple, settled | BAND = 0, peak-to-peak over mean, every corner | 0.041 | 0.072 | 0.072 | % | 5 or less | extracted layout | met |
 | Envelope ripple, settled | BAND = 1, peak-to-peak over mean, every corner | 0.071 | 0.071 | 0.091 | % | 5 or less | extracted layout | met |
 | Largest gate-oxide voltage | BAND = 0, steady oscillation, every corner | 1.559 | 1.748 | 1.935 | V | 1.98 or less | extracted layout | met |
@@ -146,6 +146,8 @@ When EN rises, PU follows through one buffer and turns on the tail, the buffer a
 | Running | PU, READY | until EN falls | every node that sets the frequency or the swing is left to its own filter |
 
 READY rises 10 REFCLK cycles after the synchronised EN, which is 70 to 77 ns after EN at 156.25 MHz. The oscillation itself grows with a time constant of about 0.5 ns, so the bias sets the start-up time, and READY comes well after the 90% swing point (the "READY after 90% swing" row). When EN falls, PU, FC, HOLD and READY fall at once, every flip-flop is reset, IREF is cut off and REFCLK is gated at the sequencer's first gate, so nothing toggles in power-down.
+
+The supply current falls to the power-down figure only after the pair's common source and the tail node have charged up and the varactor gates have settled, so it is higher for a while after each burst.
 
 ## Tuning
 
