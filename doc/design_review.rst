@@ -385,8 +385,8 @@ decks of its own. Its findings are R1 to R5.
    * - D1: the documents named neither the loop gain's gm and R_TK nor the
        settled power-down current, so a reader could judge either wrongly.
      - documents only
-     - The two rows' conditions and the README now name them.
-     - None (words only)
+     - Both conditions and the README name them.
+     - loop_gain (kgain), powerdown_current (pd)
 
 Planted faults
 --------------
